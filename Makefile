@@ -4,11 +4,11 @@ BIN := $(VENV)/bin
 OLAPRIM := $(BIN)/olaprim
 
 # cells of the TIA, as the TIA uses them
-TIA_CELLS := build/mirror_1x4.gds build/inpair.gds build/r2.gds build/cfb.gds \
-	build/pbias.gds build/nload.gds build/fsink.gds build/rref.gds build/rdiv_top.gds build/rdiv_bottom.gds \
-	build/ccomp.gds build/cref.gds
+TIA_CELLS := build/nbias.gds build/pcore.gds build/rbias.gds build/rfilt.gds build/cfilt.gds build/rref.gds \
+	build/cref.gds build/pbias.gds build/inpair.gds build/nload.gds build/ccomp.gds build/cfb.gds build/fsink.gds \
+	build/r2.gds
 # further sizes of each generator, signed off with the TIA's cells
-SIZE_CELLS := build/mirror_1x1.gds build/mirror_1x2x4.gds build/pair_interdig.gds build/pair_w50.gds \
+SIZE_CELLS := build/mirror_1x4.gds build/mirror_1x1.gds build/mirror_1x2x4.gds build/pair_interdig.gds build/pair_w50.gds \
 	build/resarray_example.gds build/caparray_example.gds
 
 .PHONY: all tia install test pytest signoff bench clean tia-schematic tia-tempco
@@ -39,35 +39,44 @@ tia-tempco: $(OLAPRIM)
 	$(BIN)/python -m olaprimkit.tempco --netlist blocks/tia/tia.spice --decks ac,loop,tran,dc,noise --table dc --out build/tempco
 	$(BIN)/python -m olaprimkit.tempco --netlist blocks/tia/tia.spice --decks noise_plain:noise --plain --out build/tempco_plain
 
-build/mirror_1x4.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --dummies 1 -o $@
+build/nbias.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) mirror --dev nfet_01v8 --w 5 --l 0.5 --ratio 1:1:2 --fingers 4 --dummies 1 -o $@
+
+build/pcore.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) mirror --dev pfet_01v8 --w 2 --l 2 --ratio 1:1 --dummies 1 -o $@
+
+build/rbias.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --l 4 -o $@
+
+build/rfilt.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) resarray --dev res_xhigh_po --segments 4 --dummies 1 --w 0.35 --l 13 -o $@
+
+build/cfilt.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 4 --w 25 --l 25 -o $@
+
+build/rref.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --w 2.85 --l 3 -o $@
+
+build/cref.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 2 --w 15 --l 15 -o $@
+
+build/pbias.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) mirror --dev pfet_01v8 --w 10 --l 0.5 --ratio 1:6:18:1 --dummies 1 -o $@
 
 build/inpair.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
 	$(OLAPRIM) pair --dev pfet_01v8 --style common-centroid --w 50 --l 0.5 --fingers 8 --guard ntap -o $@
 
-build/pbias.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) mirror --dev pfet_01v8 --w 20 --l 0.5 --ratio 1:2:1:1 --dummies 1 -o $@
-
 build/nload.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:1 --fingers 4 --dummies 1 -o $@
-
-build/fsink.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) mirror --dev nfet_01v8 --w 4 --l 1 --ratio 1:1 --dummies 1 -o $@
-
-build/rref.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) resarray --dev res_xhigh_po --segments 4 --dummies 1 --l 11 -o $@
-
-build/rdiv_top.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) resarray --dev res_xhigh_po --segments 8 --dummies 1 --l 3 -o $@
-
-build/rdiv_bottom.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --l 3 -o $@
+	$(OLAPRIM) mirror --dev nfet_01v8 --w 3 --l 1.5 --ratio 1:1 --fingers 4 --dummies 1 -o $@
 
 build/ccomp.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 1 --w 5.5 --l 5.5 -o $@
+	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 1 --w 17 --l 17 -o $@
 
-build/cref.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
-	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 2 --w 15 --l 15 -o $@
+build/fsink.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) mirror --dev nfet_01v8 --w 8 --l 1 --ratio 1:3 --dummies 1 -o $@
+
+build/mirror_1x4.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --dummies 1 -o $@
 
 build/mirror_1x1.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:1 --dummies 1 -o $@

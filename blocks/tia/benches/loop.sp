@@ -1,28 +1,37 @@
-tia loop: phase margin of the R2 loop, Tian probe between OUT and FB
+tia loop: phase margin of the R2 loop and the drop of its 1 kHz gain at full-scale input, Tian probe between OUT and FB
 xdut vdd 0 in out fb tia
 vvdd vdd 0 {vdd}
 cin in 0 {c0}
 cl out 0 {cl}
-iin in 0 dc 0
+* sensor current drawn out of IN
+iin in 0 dc 0 ac 0
 * probe: voltage source from OUT to FB and current injection into FB
 vprobe out fb dc 0 ac 0
 iprobe 0 fb dc 0 ac 0
 
 * a start near the operating point, for the mismatch samples
-.nodeset v(in)=0.2 v(out)=0.2 v(xdut.y)=0.86 v(xdut.x1)=0.75 v(xdut.da)=0.8 v(xdut.tail)=1.3
-+ v(xdut.pb)=0.6 v(xdut.nref)=0.75 v(xdut.ns)=0.75 v(xdut.ref)=0.2
+.nodeset v(in)=0.22 v(out)=0.22 v(xdut.y)=0.85 v(xdut.x1)=0.75 v(xdut.da)=0.84 v(xdut.tail)=1.3
++ v(xdut.nb)=0.62 v(xdut.pb)=0.37 v(xdut.pf)=0.37 v(xdut.rs)=0.075 v(xdut.su)=0 v(xdut.pb2)=0.7
++ v(xdut.ns)=0.68 v(xdut.ref)=0.22
 
 .control
 set num_threads=1
+
+* transimpedance at 100 kHz, for the full-scale current
+alter iin ac=1
+ac lin 1 100k 100k
+let zt = vm(out)
+alter iin ac=0
+
+* double injection at zero input: T = (Tv Ti - 1) / (Tv + Ti + 2)
 alter vprobe ac=1
 ac dec 50 1k 1g
 alter vprobe ac=0
 alter iprobe ac=1
 ac dec 50 1k 1g
-
-* double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv = -ac1.v(out) / ac1.v(fb)
-let ti = -ac2.i(vprobe) / (ac2.i(vprobe) + 1)
+alter iprobe ac=0
+let tv = -ac2.v(out) / ac2.v(fb)
+let ti = -ac3.i(vprobe) / (ac3.i(vprobe) + 1)
 let gain = (tv * ti - 1) / (tv + ti + 2)
 let gain_db = db(gain)
 let phase = 180 / pi * cph(gain)
@@ -32,5 +41,20 @@ meas ac dc_gain find gain_db at=1k
 let pm = 180 + phase_at
 let f_cross = crossover / 1e6
 print pm f_cross dc_gain
+
+* the same at 0.5 V over the transimpedance drawn out of IN
+let full = 0.5 / ac1.zt
+alter iin dc = $&full
+alter vprobe ac=1
+ac dec 10 1k 10k
+alter vprobe ac=0
+alter iprobe ac=1
+ac dec 10 1k 10k
+let tv_full = -ac4.v(out) / ac4.v(fb)
+let ti_full = -ac5.i(vprobe) / (ac5.i(vprobe) + 1)
+let gain_full = db((tv_full * ti_full - 1) / (tv_full + ti_full + 2))
+meas ac full_gain find gain_full at=1k
+let gain_drop = ac3.dc_gain - full_gain
+print gain_drop
 .endc
 .end

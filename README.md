@@ -24,10 +24,10 @@ olaprimkit is a kit of SKY130 analog layout primitives (current mirrors and diff
 
 `make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches that stand in for two gaps of signoff's models (see `blocks/tia/README.md`).
 
-`make tia` writes the cells of the TIA and further sizes of the generators, all listed as cells of `signoff/tia.toml`, so that the whole signoff run signs them off:
+`make tia` writes every cell of the TIA (the Makefile holds their commands) and further sizes of the generators, all listed as cells of `signoff/tia.toml`, so that the whole signoff run signs them off. Four of the TIA's cells:
 
-    olaprim mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --dummies 1 -o build/mirror_1x4.gds
-    olaprim pair --dev pfet_01v8 --style common-centroid --fingers 8 --guard ntap -o build/inpair.gds
+    olaprim mirror --dev nfet_01v8 --w 5 --l 0.5 --ratio 1:1:2 --fingers 4 --dummies 1 -o build/nbias.gds
+    olaprim pair --dev pfet_01v8 --style common-centroid --w 50 --l 0.5 --fingers 8 --guard ntap -o build/inpair.gds
     olaprim resarray --dev res_xhigh_po --segments 8 --dummies 2 --strings 2 -o build/r2.gds
     olaprim caparray --dev cap_mim_m3_1 --units 6 -o build/cfb.gds
 
@@ -89,7 +89,7 @@ For the specification's C0 = 10 pF and R2 = 20 kOhm with f1 = 400 MHz the comman
 | Folder | Contents |
 |---|---|
 | `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `units.py`, `sizing.py`, `check.py`, `tempco.py` (the own libs.tech/ngspice runs), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
-| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `benches/`, and `study/` (runs made once outside CI) |
+| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `benches/`, and `study/` (the schematic study of the local loop and headroom, which a test runs, and the crossings, run once outside CI) |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
 | `tests/cases/` | tests and the inputs the project writes itself |
 | `docs/review.md` | each finding of the design review with the test or run that covers it |

@@ -1,6 +1,6 @@
 # Shunt-feedback TIA
 
-The TIA follows the current-to-voltage converter of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", in its form with a local feedback capacitor. A1 is a two-stage amplifier with a PMOS input pair. Its inverting input is IN and its other input sits on an internal reference near 0.2 V. Cfb runs from A1's output to IN, an NMOS source follower drives OUT, and R2 closes the loop from FB to IN. The sensor current is drawn out of IN, so OUT rises from the quiescent voltage V_Q by I R2.
+The TIA follows the current-to-voltage converter of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", in its form with a local feedback capacitor. A1 is a two-stage Miller amplifier with a PMOS input pair. Its inverting input is IN and its other input sits on a reference near 0.2 V, made by a bias current that does not follow VDD in a resistor to VSS. Cfb runs from A1's output Y to IN, an NMOS source follower drives OUT, and R2 closes the loop from FB to IN. The sensor current is drawn out of IN, so OUT rises from the quiescent voltage V_Q by I R2.
 
 ## Ports
 
@@ -16,18 +16,31 @@ The TIA follows the current-to-voltage converter of Danilov and Polonnikov, "Str
 
 | Part | Devices | Cell of `make tia` |
 |---|---|---|
-| reference current | res_xhigh_po, 4 x 1.41/11 um, from VDD into the diode of a 1:4 nfet_01v8 mirror (2/1 um fingers) | `rref`, `mirror_1x4` |
-| PMOS bias | pfet_01v8 mirror 1:2:1:1 of 40/0.5 um units, fed by the 1:4 mirror's output | `pbias` |
-| input pair | pfet_01v8, 400/0.5 um a side in 8 fingers, common centroid, tail from `pbias` | `inpair` |
-| first-stage load | nfet_01v8 1:1 mirror, 8/1 um a side | `nload` |
-| second stage | nfet_01v8 8 x 2/1 um from the first stage's output, load 40/0.5 um from `pbias` | second-stage device not yet a primitive |
-| Miller capacitor | cap_mim_m3_1, 5.5 x 5.5 um | `ccomp` |
-| Cfb | cap_mim_m3_1, 6 units of 8.615 x 8.615 um, top plate on A1's output | `cfb` |
-| follower | nfet_01v8 100/0.5 um in 8 fingers, sink 8/1 um from a 1:1 mirror | follower not yet a primitive, `fsink` |
-| reference of A1 | res_xhigh_po divider, eight 1.41/3 um segments over one, with 2 x 15 x 15 um of cap_mim_m3_1 to VSS | `rdiv_top`, `rdiv_bottom`, `cref` |
+| bias core | nfet_01v8 mirror 1:1:2 of 20/0.5 um units (diode NB, start-up sense, feed of the signal bias), an nfet_01v8 of 160/0.5 um with res_xhigh_po 1.41/4 um in its source, and a pfet_01v8 1:1 mirror of 4/2 um units | `nbias`, `rbias`, `pcore`; the 160/0.5 um device is not yet a primitive |
+| start-up | pfet_01v8 0.42/20 um pulling SU up, nfet_01v8 1/0.5 um from PB to NB with its gate on SU | not yet primitives |
+| reference | pfet_01v8 32/2 um with its gate on PF, the core's PB filtered by four res_xhigh_po 0.35/13 um segments and 4 x 25 x 25 um of cap_mim_m3_1 to VDD; res_xhigh_po 2.85/3 um and 2 x 15 x 15 um of cap_mim_m3_1 from REF to VSS | `rfilt`, `cfilt`, `rref`, `cref`; the source device is not yet a primitive |
+| signal bias | pfet_01v8 mirror 1:6:18:1 of 20/0.5 um units (diode PB2, tail, second-stage load, sink feed) | `pbias` |
+| input pair | pfet_01v8, 400/0.5 um a side in 8 fingers, common centroid, n-well on TAIL | `inpair` |
+| first-stage load | nfet_01v8 1:1 mirror, 12/1.5 um a side | `nload` |
+| second stage | nfet_01v8 96/0.5 um in 24 fingers, load 360/0.5 um from `pbias` | second-stage device not yet a primitive |
+| Miller capacitor | cap_mim_m3_1, 17 x 17 um, top plate on Y | `ccomp` |
+| Cfb | cap_mim_m3_1, 6 units of 8.615 x 8.615 um, top plate on Y | `cfb` |
+| follower | nfet_01v8 200/0.5 um in 16 fingers, sink 48/1 um from a 1:3 mirror fed by `pbias` | follower not yet a primitive, `fsink` |
 | R2 | res_xhigh_po, two strings of four 1.41/6.52 um segments, 19.35 kOhm at tt and 27 C | `r2` |
 
-The reference is a divider of equal segments, so V_Q = VDD/9 holds over the resistor corners. The capacitor on it keeps the input pair's kickback off the reference during a step. The bias currents scale with (VDD - Vgs)/R_ref, so the supply current is highest at ff, 85 C and low sheet resistance. Dummy fingers and segments of the cells are in the schematic too.
+The bias core is a beta multiplier whose nfets run in weak inversion. The 160/0.5 um device is eight times the diode, so the core current is I0 = n kT/q ln 8 / R_b, about 12 uA at tt and 27 C. It does not follow VDD to first order, rises in proportion to absolute temperature and falls with sheet resistance. The core's pfets run in strong inversion, so that the reference source, which mirrors them eight times, has a small transconductance and adds little noise.
+
+The reference is 8 I0 in 2.3 kOhm. Both I0 and V_REF scale with kT/q times the ratio of two res_xhigh_po, so V_REF does not move with the sheet resistance. It rises with temperature, from 181 mV at -40 C to 256 mV at 85 C, where the follower's Vgs falls, which keeps A1's output at full scale within 1.22 to 1.46 V at every corner (DC budget below). The capacitor on REF keeps the input pair's kickback off the reference during a step.
+
+The reference source takes its gate from PB through an RC filter of about 0.3 MOhm and 5 pF, because the weak-inversion core makes shot-like noise that the 8x mirror carries into REF. In a scratch run of an earlier version of the core without the filter (weak-inversion pfets at 6 uA, combined library, tt_27, not kept), the amplifier's share of the input noise read 7.8 pA/rtHz. The filter capacitor goes to VDD, so that the source's Vsg holds against supply ripple above the filter's corner. Its time constant sets the power-up time, which the startup bench measures.
+
+The signal bias line PB2 is a separate pfet diode fed by the core's nfet mirror. On one line with the core, the 0.4 V step on Y coupled through the second-stage load's gate-drain capacitance into the reference source, and a scratch run of an earlier version with one line settled in about 500 ns at C0 = 20 pF and ss_85. The input pair's n-well is tied to TAIL, which removes its body effect from the supply path. With the well on VDD the PSRR row read 30.2 dB at sf_m40_rchigh in a signoff run on that schematic, and with the well on TAIL it reads 41.1 dB at ss_85_rclow in signoff's run on the schematic of commit @DESIGN@.
+
+A self-biased core also has a state with no current. While the core is dead, the long pfet pulls SU high and the start-up nfet pulls PB down and NB up. Once the core is live, its sense output pulls SU to VSS and turns the start-up device off. The planted fault `startup_removed` (`tests/cases/faults/startup_removed.patch`, entered in `signoff/tia.toml`) removes the start-up device and must fail the startup row.
+
+A1's second stage and Miller capacitor are sized for the local loop that A1 forms with Cfb (see Local loop and headroom). The first-stage load is 12/1.5 um a side, against 8/1 um on the first schematic, because its 1/f noise dominates A1's share at 1 MHz. Its two devices give 0.60 and 0.58 pA/rtHz at tt_27, against 0.86 and 0.83 pA/rtHz on the first schematic (per-device contributions of `.noise` at 1 MHz, rerun once with the combined library on the schematic of commit @DESIGN@), at the price of about 4 deg of local phase margin at C0 = 2 pF in a scratch comparison at tt_27.
+
+Dummy fingers and segments of the cells are in the schematic too.
 
 `tia.sch` was typed out by `draw_schematic.py` from the design netlist and then opened and saved in xschem, which leaves it unchanged; a test holds the two to each other. `tia.spice` is xschem's export (`make tia-schematic`), and signoff's rebuilt check holds the committed copy to a fresh export.
 
@@ -38,36 +51,47 @@ The reference is a divider of equal segments, so V_Q = VDD/9 holds over the resi
 | `ac` | `zt_100k` (kOhm), `bw_3db` (MHz) | small-signal current into IN |
 | `tran` | `settle_0p1` (ns) and `overshoot` (%) of each edge | istep pulse, 2 us windows; a window length is printed when the output never settles |
 | `noise` | `in_1meg` (pA/rtHz), with `in_amplifier` and `in_r2` | `.noise` referred to the input source; 4kT/R2 at the corner's temperature added, with R2 the 100 kHz transimpedance of the same run |
-| `loop` | `pm` (deg), `f_cross` (MHz), `dc_gain` (dB) | Tian probe between OUT and FB, double injection |
-| `dc` | `idd` at zero and full-scale input (mA), `vout` (mV, once), `swing` (mV), `a1_out` (mV), `sat_margin` (mV) | operating points at 0 and istep; the margin is Vds - Vdsat of A1's output devices, the lowest of both points |
+| `loop` | `pm` (deg), `f_cross` (MHz), `dc_gain` (dB), `gain_drop` (dB) | Tian probe between OUT and FB, double injection; `gain_drop` is the 1 kHz loop gain at zero input less that with 0.5 V over the 100 kHz transimpedance drawn out of IN |
+| `dc` | `idd` at zero and full-scale input (mA), `vout` (mV, once), `swing` (mV), `a1_out` (mV) | operating points at 0 and istep |
 | `psrr` | `psrr_1meg` (dB) | the inverse of the supply-to-output gain at 1 MHz |
+| `startup` | `t_start` (us) for a 1 us and a 1 ms ramp, `idd_live` (mA) | VDD ramped from 0 V with every node at 0 V; time from the end of the ramp until the supply current last crosses 90% of the operating point's, floored at zero, or the 20 us window when it never does |
 
-Every bench uses `{vdd}`, `{c0}`, `{cl}` and `{istep}` from the corner. The dc bench reads the model's own vds and vdsat of the schematic's devices, so it runs on the schematic's device names.
+Every bench uses `{vdd}`, `{c0}`, `{cl}` and `{istep}` from the corner, and none reads a device by name, so each runs on the extracted netlist as on the schematic. The project's rows of `signoff/tia.toml` run the tran bench at C0 = 2, 5, 10 and 20 pF, where a weak local loop rings first, and hold `gain_drop` to 6 dB, which separates a saturated output stage from one in triode where a floor on the loop gain does not. The startup bench takes no nodeset and a coarse time step of at most 0.2 us. `tests/cases/test_bench_figures.py` holds `gain_drop`, `t_start` and `overshoot` against stand-in cells solved by hand.
 
-`make tia-tempco` is the own run that stands in for two gaps of signoff's library. It runs the ac, loop, tran, dc and noise benches with the kit's libs.tech/ngspice models, in which res_xhigh_po keeps its temperature coefficient, at all thirteen corners and holds every binding row to its limit. A second run puts a plain resistor of equal value in place of every res_xhigh_po, so that the divider and R2 make their thermal noise, and holds the noise bench without its added term to 2.5 pA/rtHz. Both runs load only the corner's own files of nfet_01v8 and pfet_01v8, the non-FET parameters and the r+c files, which took about 3 s to load where the whole library took about 28 s (one operating point of the TIA at tt, timed once by hand on this machine with the design netlist that became commit a5ceaa6). A test holds that library's operating point to the whole library's.
+## Local loop and headroom
+
+A1 and Cfb form a loop inside the R2 loop, which the extracted netlist cannot probe. `study/local_loop.py` breaks it on the schematic at Y, with the Cfb units and the follower's gate on the far side, adds 100 fF on Y and on X1, 50 fF from FB to IN and 300 fF on TAIL as estimated layout parasitics, and reads its phase margin by double injection at the corner's C0 and at 2 pF. It also prints Vds - Vdsat of every device of A1, the follower and its sink at zero input and at 0.5 V over the 100 kHz transimpedance drawn out of IN. `tests/cases/test_local_loop.py` runs it at every corner of `signoff/tia.toml` with signoff's model library and holds the phase margin to 45 deg and every device to 50 mV. `study/local_loop.md` records a run.
+
+The second stage carries 360 uA, three times the tail current, and the Miller capacitor is 17 x 17 um. The worst local phase margin is 47.0 deg at ss_85_rclow with C0 = 2 pF, and 54.0 deg there at 10 pF, against 13 deg (7 deg with the parasitics) on the first schematic. The least headroom is 100 mV on the follower's sink at ff_m40 and zero input, and 123 mV on the second-stage load at ss_85_rclow and full scale.
+
+## Own runs
+
+`make tia-tempco` is the own run that stands in for two gaps of signoff's library. It runs the ac, loop, tran, dc and noise benches with the kit's libs.tech/ngspice models, in which res_xhigh_po keeps its temperature coefficient, at all thirteen corners and holds every binding row to its limit. A second run puts a plain resistor of equal value in place of every res_xhigh_po, so that R2 and the bias and reference resistors make their thermal noise, and holds the noise bench without its added term to 2.5 pA/rtHz. Both runs load only the corner's own files of nfet_01v8 and pfet_01v8, the non-FET parameters and the r+c files, which took about 3 s to load where the whole library took about 28 s (one operating point of the TIA at tt, timed once on this machine with the design netlist that became commit a5ceaa6). A test holds that library's operating point to the whole library's.
+
+On the schematic of commit @DESIGN@ the first run met every row. Its worst figures were 17.88 kOhm at ff_85, 6.77 MHz at ss_m40_rchigh, 164.1 ns at ss_m40_rchigh, 1.81 pA/rtHz at ff_85_rclow, 1.293 mA at ff_85_rclow and 68.9 deg at ss_85_rclow. The supply current there is 0.10 mA above signoff's figure at the same corner, because the core's res_xhigh_po loses resistance when hot. The plain-resistor run gave 2.02 pA/rtHz at ff_85_rclow, where the reference resistor, the filter resistor and the core resistor add their thermal noise to R2's.
 
 ## Crossings
 
-`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, and `study/crossings.md` records the run. Every binding row was met at all of them. The crossing sf_m40_rchigh once stopped the operating point, so the benches start from a fuller nodeset and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner.
+`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, and `study/crossings.md` records the run. On the schematic of commit @DESIGN@ every binding row was met at all of them. The crossing sf_m40_rchigh once stopped the operating point of the first schematic, so the benches start from a nodeset of every bias, reference and amplifier node and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner.
 
 ## DC budget
 
-The figures below are from `make tia-tempco` on the schematic of commit a5ceaa6 (libs.tech/ngspice models, `build/tempco/dc_table.md`). V_Q is `vout` at zero input, the swing is the output step at the 20 uA full-scale input, A1 out is A1's output at full scale, and the margin is the smallest Vds - Vdsat of A1's output devices over both points.
+The figures below are from `make tia-tempco` on the schematic of commit @DESIGN@ (libs.tech/ngspice models, `build/tempco/dc_table.md`). V_Q is `vout` at zero input, the swing is the output step at the 20 uA full-scale input, and A1 out is A1's output at full scale. The headroom of every device is in `study/local_loop.md`.
 
-| Corner | Idd at 0 / full scale (mA) | V_Q (mV) | Swing (mV) | A1 out (mV) | Margin (mV) |
-|---|---|---|---|---|---|
-| tt_27 | 0.423 / 0.447 | 199.0 | 387.1 | 1321 | 331.5 |
-| tt_m40 | 0.370 / 0.391 | 199.2 | 429.2 | 1411 | 267.6 |
-| tt_85 | 0.464 / 0.492 | 198.7 | 357.6 | 1254 | 377.1 |
-| ss_m40 | 0.360 / 0.381 | 199.4 | 429.3 | 1436 | 238.9 |
-| ss_27 | 0.410 / 0.434 | 199.0 | 387.2 | 1347 | 302.1 |
-| ss_85 | 0.449 / 0.478 | 198.6 | 357.6 | 1280 | 347.7 |
-| ff_m40 | 0.380 / 0.401 | 199.2 | 429.2 | 1385 | 296.3 |
-| ff_27 | 0.435 / 0.459 | 199.0 | 387.0 | 1295 | 361.0 |
-| ff_85 | 0.479 / 0.507 | 198.5 | 357.6 | 1227 | 407.2 |
-| ss_m40_rchigh | 0.316 / 0.337 | 199.4 | 493.7 | 1509 | 173.4 |
-| ss_85_rclow | 0.517 / 0.548 | 198.5 | 304.0 | 1222 | 395.6 |
-| ff_m40_rchigh | 0.334 / 0.354 | 199.3 | 493.6 | 1457 | 231.1 |
-| ff_85_rclow | 0.552 / 0.583 | 198.4 | 304.0 | 1170 | 454.7 |
+| Corner | Idd at 0 / full scale (mA) | V_Q (mV) | Swing (mV) | A1 out (mV) |
+|---|---|---|---|---|
+| tt_27 | 0.848 / 0.849 | 219.7 | 387.2 | 1321 |
+| tt_m40 | 0.615 / 0.618 | 182.2 | 429.3 | 1365 |
+| tt_85 | 1.089 / 1.087 | 255.5 | 357.7 | 1300 |
+| ss_m40 | 0.610 / 0.613 | 182.6 | 429.3 | 1391 |
+| ss_27 | 0.840 / 0.841 | 220.3 | 387.2 | 1348 |
+| ss_85 | 1.077 / 1.076 | 255.9 | 357.7 | 1328 |
+| ff_m40 | 0.621 / 0.622 | 181.7 | 429.2 | 1339 |
+| ff_27 | 0.857 / 0.856 | 219.2 | 387.1 | 1294 |
+| ff_85 | 1.101 / 1.098 | 254.9 | 357.6 | 1272 |
+| ss_m40_rchigh | 0.528 / 0.531 | 181.3 | 493.7 | 1462 |
+| ss_85_rclow | 1.263 / 1.263 | 256.0 | 304.0 | 1271 |
+| ff_m40_rchigh | 0.538 / 0.539 | 180.4 | 493.6 | 1409 |
+| ff_85_rclow | 1.293 / 1.292 | 255.7 | 304.0 | 1217 |
 
-The tightest point is ss_m40_rchigh, where R2 is highest: a 494 mV swing puts A1's output at 1.51 V and leaves 173 mV of margin on the second stage's PMOS load.
+The highest point is ss_m40_rchigh, where R2 is highest: a 494 mV swing puts A1's output at 1.46 V. V_Q follows the reference from 180 mV cold to 256 mV hot, and the swing falls as it rises, so A1's output at full scale stays between 1.22 and 1.46 V.

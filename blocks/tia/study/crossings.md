@@ -4,52 +4,56 @@ The specification's thirteen corners cross the processes with temperature and th
 
 ## Findings
 
-The first run, on commit 331d5e0, stopped at sf_m40_rchigh: the operating point of the ac, loop, tran and noise benches did not converge, and ngspice overflowed in the body expression of an R2 segment during gmin stepping. Every bench now starts from a nodeset on the bias, reference and output nodes as well as A1's nodes, and sf_m40_rchigh is a corner of `signoff/tia.toml`, so that signoff runs every row there too. The second run, on commit 0973518, met every row at all 32 crossings.
+The first run, on commit 331d5e0, stopped at sf_m40_rchigh: the operating point of the ac, loop, tran and noise benches did not converge, and ngspice overflowed in the body expression of an R2 segment during gmin stepping. The benches have since started from a nodeset on the bias, reference and output nodes as well as A1's nodes, and sf_m40_rchigh is a corner of `signoff/tia.toml`, so that signoff runs every row there too.
+
+The run recorded below is on the schematic of commit @DESIGN@, with the constant-gm reference, the separate signal bias line and the resized second stage. Every binding row was met at all 32 crossings.
 
 | Row | Limit | Worst | Crossing |
 |---|---|---|---|
 | transimpedance | 15 to 25 kOhm | 15.2 | fs_85_rclow |
-| bandwidth | at least 5 MHz | 5.30 | fs_m40_rchigh |
-| settling | at most 300 ns | 211.9 | fs_m40_rchigh |
-| noise | at most 2.5 pA/rtHz | 1.80 | fs_85_rclow |
-| supply_current | at most 1.5 mA | 0.583 | sf_85_rclow |
-| phase_margin | at least 50 deg | 81.0 | fs_85_rclow |
+| bandwidth | at least 5 MHz | 6.74 | fs_m40_rchigh |
+| settling | at most 300 ns | 161.5 | fs_m40_rchigh |
+| noise | at most 2.5 pA/rtHz | 1.89 | fs_85_rclow |
+| supply_current | at most 1.5 mA | 1.303 | fs_85_rclow |
+| phase_margin | at least 50 deg | 68.3 | sf_27_rclow |
 
-The tightest DC point is fs_m40_rchigh, with a 494 mV swing, A1's output at 1.52 V and 171 mV of saturation margin, close to ss_m40_rchigh among the corners.
+The highest DC point is fs_m40_rchigh, with a 494 mV swing and A1's output at 1.48 V, close to ss_m40_rchigh among the corners (1.46 V). The supply current is highest at the hot low-sheet crossings, where the core's current is greatest.
 
 ## DC figures
 
-| Corner | idd | vout | swing | a1_out | sat_margin |
-|---|---|---|---|---|---|
-| tt_m40_rchigh | 0.3251 / 0.3456 | 199.3 | 493.6 | 1483 | 202.2 |
-| tt_m40_rclow | 0.4292 / 0.4512 | 199.3 | 364.9 | 1339 | 330.8 |
-| tt_27_rchigh | 0.3728 / 0.3956 | 199 | 445.2 | 1385 | 275.1 |
-| tt_27_rclow | 0.4882 / 0.5142 | 198.9 | 329.1 | 1257 | 385.9 |
-| tt_85_rchigh | 0.4106 / 0.4367 | 198.7 | 411.3 | 1312 | 326.9 |
-| tt_85_rclow | 0.5345 / 0.5657 | 198.5 | 304 | 1196 | 424.7 |
-| ss_m40_rclow | 0.4172 / 0.4393 | 199.3 | 364.9 | 1365 | 302.4 |
-| ss_27_rchigh | 0.3617 / 0.3846 | 199.1 | 445.2 | 1411 | 245.9 |
-| ss_27_rclow | 0.4733 / 0.4993 | 199 | 329.1 | 1282 | 357 |
-| ss_85_rchigh | 0.3976 / 0.4238 | 198.7 | 411.3 | 1339 | 297.4 |
-| ff_m40_rclow | 0.4409 / 0.4628 | 199.2 | 364.9 | 1314 | 359.3 |
-| ff_27_rchigh | 0.3836 / 0.4062 | 199 | 445.2 | 1359 | 304.5 |
-| ff_27_rclow | 0.5029 / 0.5286 | 198.9 | 329.1 | 1231 | 415.1 |
-| ff_85_rchigh | 0.4234 / 0.4494 | 198.6 | 411.3 | 1286 | 356.9 |
-| sf_m40 | 0.381 / 0.4026 | 199.4 | 429.3 | 1375 | 296.5 |
-| sf_m40_rchigh | 0.3348 / 0.3558 | 199.5 | 493.7 | 1446 | 232.1 |
-| sf_m40_rclow | 0.4423 / 0.4648 | 199.3 | 364.9 | 1304 | 358.7 |
-| sf_27 | 0.4354 / 0.4599 | 199.1 | 387.2 | 1284 | 358.8 |
-| sf_27_rchigh | 0.3839 / 0.4071 | 199.1 | 445.2 | 1348 | 303.2 |
-| sf_27_rclow | 0.5034 / 0.5297 | 199 | 329 | 1222 | 410.9 |
-| sf_85 | 0.4785 / 0.507 | 198.8 | 357.7 | 1217 | 402.6 |
-| sf_85_rchigh | 0.423 / 0.4494 | 198.8 | 411.3 | 1276 | 353.2 |
-| sf_85_rclow | 0.5514 / 0.5829 | 198.7 | 304 | 1160 | 449 |
-| fs_m40 | 0.3582 / 0.3788 | 199.2 | 429.3 | 1447 | 237.3 |
-| fs_m40_rchigh | 0.315 / 0.3349 | 199.3 | 493.6 | 1520 | 171.1 |
-| fs_m40_rclow | 0.4155 / 0.437 | 199.2 | 364.8 | 1375 | 301.5 |
-| fs_27 | 0.4092 / 0.4329 | 198.9 | 387.1 | 1357 | 303 |
-| fs_27_rchigh | 0.3612 / 0.3836 | 198.9 | 445.2 | 1422 | 245.3 |
-| fs_27_rclow | 0.4724 / 0.498 | 198.8 | 329 | 1293 | 358.3 |
-| fs_85 | 0.4491 / 0.4771 | 198.4 | 357.6 | 1290 | 349.7 |
-| fs_85_rchigh | 0.3977 / 0.4235 | 198.5 | 411.3 | 1350 | 298.3 |
-| fs_85_rclow | 0.5167 / 0.5477 | 198.2 | 304 | 1232 | 398.5 |
+Supply current in mA at zero and full-scale input, V_Q, swing and A1's output at full scale in mV.
+
+| Corner | idd | vout | swing | a1_out |
+|---|---|---|---|---|
+| tt_m40_rchigh | 0.5329 / 0.5349 | 180.9 | 493.6 | 1435 |
+| tt_m40_rclow | 0.7271 / 0.7309 | 183.6 | 364.9 | 1295 |
+| tt_27_rchigh | 0.7367 / 0.7366 | 218.8 | 445.2 | 1383 |
+| tt_27_rclow | 0.9981 / 1 | 220.9 | 329.1 | 1259 |
+| tt_85_rchigh | 0.9481 / 0.9454 | 254.9 | 411.3 | 1357 |
+| tt_85_rclow | 1.278 / 1.278 | 256.1 | 304 | 1244 |
+| ss_m40_rclow | 0.7206 / 0.7252 | 184 | 364.9 | 1321 |
+| ss_27_rchigh | 0.7296 / 0.73 | 219.5 | 445.2 | 1411 |
+| ss_27_rclow | 0.9884 / 0.991 | 221.3 | 329.1 | 1286 |
+| ss_85_rchigh | 0.9383 / 0.9356 | 255.5 | 411.3 | 1385 |
+| ff_m40_rclow | 0.7336 / 0.7359 | 183.2 | 364.9 | 1270 |
+| ff_27_rchigh | 0.7446 / 0.7431 | 218.2 | 445.2 | 1356 |
+| ff_27_rclow | 1.008 / 1.009 | 220.3 | 329.1 | 1233 |
+| ff_85_rchigh | 0.9594 / 0.9553 | 254.2 | 411.3 | 1329 |
+| sf_m40 | 0.6053 / 0.6113 | 179 | 429.3 | 1324 |
+| sf_m40_rchigh | 0.5248 / 0.53 | 177.9 | 493.7 | 1394 |
+| sf_m40_rclow | 0.7144 / 0.7212 | 180.2 | 364.9 | 1255 |
+| sf_27 | 0.8328 / 0.8372 | 215.7 | 387.2 | 1278 |
+| sf_27_rchigh | 0.7247 / 0.7282 | 215 | 445.3 | 1341 |
+| sf_27_rclow | 0.9784 / 0.9837 | 216.4 | 329.1 | 1216 |
+| sf_85 | 1.068 / 1.07 | 250.6 | 357.7 | 1255 |
+| sf_85_rchigh | 0.9319 / 0.9329 | 250.4 | 411.3 | 1312 |
+| sf_85_rclow | 1.249 / 1.252 | 250.2 | 304 | 1198 |
+| fs_m40 | 0.6248 / 0.6239 | 185.5 | 429.2 | 1406 |
+| fs_m40_rchigh | 0.5408 / 0.5388 | 184.1 | 493.6 | 1477 |
+| fs_m40_rclow | 0.7393 / 0.7394 | 187.2 | 364.9 | 1336 |
+| fs_27 | 0.8613 / 0.8584 | 223.8 | 387.1 | 1364 |
+| fs_27_rchigh | 0.7475 / 0.7435 | 222.5 | 445.2 | 1426 |
+| fs_27_rclow | 1.016 / 1.014 | 225.3 | 329.1 | 1302 |
+| fs_85 | 1.107 / 1.101 | 259.8 | 357.6 | 1344 |
+| fs_85_rchigh | 0.9625 / 0.9556 | 258.9 | 411.3 | 1401 |
+| fs_85_rclow | 1.303 / 1.299 | 260.9 | 304 | 1289 |
