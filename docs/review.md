@@ -15,7 +15,7 @@ Each finding of the design review of the architecture is listed with the test or
 | R9. Two planted faults could be missed for reasons outside the fault | nested-ring test of `olaprim tapring` (no issue filed yet, `open:cli:tapring` stands); R2 is drawn as two strings of four segments (`tests/cases/test_resarray.py::test_r2_netlist`), so an opened segment doubles it, and the planted fault comes with the TIA layout; the tran bench prints its 2 us window length when the output never settles (`blocks/tia/benches/tran.sp`); the planted faults come with the TIA layout. Every mirror and pair cell has a ring of its own, checked closed on tap, li and met1 by `tests/cases/test_outputs.py::test_guard_ring_is_closed` | own rings covered; the rest not built |
 | R10. The CI budget did not hold on two cores | the CI time on 8 cores and with `taskset -c 0,1`, reported in the closing note of every issue that adds runs | reported |
 | S1, S2, P1. The local A1-Cfb loop had 13 deg of phase margin, and layout parasitics broke settling | second stage and Miller capacitor resized; `tests/cases/test_local_loop.py` holds the loop broken at Y with estimated parasitics to 45 deg at C0 = 10 and 2 pF at every corner; rows `settling_c0_range` and `overshoot_c0_range` of `signoff/tia.toml` on the extracted netlist (see `doc/design_review.rst`) | covered on the schematic; the two rows stand until the layout exists |
-| S3. PSRR of 15 dB from a reference and bias that follow VDD | weak-inversion beta multiplier and a reference of its current in 2.3 kOhm; the PSRR stretch row reads 41.1 dB at worst in signoff's run on the schematic of commit @DESIGN@ | met on the schematic; `open:stretch:psrr` dropped |
+| S3. PSRR of 15 dB from a reference and bias that follow VDD | weak-inversion beta multiplier and a reference of its current in 2.3 kOhm; the PSRR stretch row reads 41.1 dB at worst in signoff's run on the schematic of commit 8299186 | met on the schematic; `open:stretch:psrr` dropped |
 | S4, P3, P4. The follower's sink in triode, and headroom read by device names | sink resized; no bench reads a device; `gain_drop` row and the schematic study's 50 mV test | covered on the schematic |
 | P2. The start-up figure passed a dead reference | `startup` bench and row, start-up device in the core, planted fault `startup_removed` caught by the startup row in signoff's run; `tests/cases/test_bench_figures.py` holds the figure against stand-ins | covered on the schematic; `tia:spec:startup` stands until the layout exists |
 | P5. The reference resistor's noise was invisible | the own plain-resistor run, held to 2.5 pA/rtHz; the reference source's gate is filtered from the core | covered by `make tia-tempco` |

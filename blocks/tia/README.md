@@ -34,11 +34,11 @@ The reference is 8 I0 in 2.3 kOhm. Both I0 and V_REF scale with kT/q times the r
 
 The reference source takes its gate from PB through an RC filter of about 0.3 MOhm and 5 pF, because the weak-inversion core makes shot-like noise that the 8x mirror carries into REF. In a scratch run of an earlier version of the core without the filter (weak-inversion pfets at 6 uA, combined library, tt_27, not kept), the amplifier's share of the input noise read 7.8 pA/rtHz. The filter capacitor goes to VDD, so that the source's Vsg holds against supply ripple above the filter's corner. Its time constant sets the power-up time, which the startup bench measures.
 
-The signal bias line PB2 is a separate pfet diode fed by the core's nfet mirror. On one line with the core, the 0.4 V step on Y coupled through the second-stage load's gate-drain capacitance into the reference source, and a scratch run of an earlier version with one line settled in about 500 ns at C0 = 20 pF and ss_85. The input pair's n-well is tied to TAIL, which removes its body effect from the supply path. With the well on VDD the PSRR row read 30.2 dB at sf_m40_rchigh in a signoff run on that schematic, and with the well on TAIL it reads 41.1 dB at ss_85_rclow in signoff's run on the schematic of commit @DESIGN@.
+The signal bias line PB2 is a separate pfet diode fed by the core's nfet mirror. On one line with the core, the 0.4 V step on Y coupled through the second-stage load's gate-drain capacitance into the reference source, and a scratch run of an earlier version with one line settled in about 500 ns at C0 = 20 pF and ss_85. The input pair's n-well is tied to TAIL, which removes its body effect from the supply path. With the well on VDD the PSRR row read 30.2 dB at sf_m40_rchigh in a signoff run on that schematic, and with the well on TAIL it reads 41.1 dB at ss_85_rclow in signoff's run on the schematic of commit 8299186.
 
 A self-biased core also has a state with no current. While the core is dead, the long pfet pulls SU high and the start-up nfet pulls PB down and NB up. Once the core is live, its sense output pulls SU to VSS and turns the start-up device off. The planted fault `startup_removed` (`tests/cases/faults/startup_removed.patch`, entered in `signoff/tia.toml`) removes the start-up device and must fail the startup row.
 
-A1's second stage and Miller capacitor are sized for the local loop that A1 forms with Cfb (see Local loop and headroom). The first-stage load is 12/1.5 um a side, against 8/1 um on the first schematic, because its 1/f noise dominates A1's share at 1 MHz. Its two devices give 0.60 and 0.58 pA/rtHz at tt_27, against 0.86 and 0.83 pA/rtHz on the first schematic (per-device contributions of `.noise` at 1 MHz, rerun once with the combined library on the schematic of commit @DESIGN@), at the price of about 4 deg of local phase margin at C0 = 2 pF in a scratch comparison at tt_27.
+A1's second stage and Miller capacitor are sized for the local loop that A1 forms with Cfb (see Local loop and headroom). The first-stage load is 12/1.5 um a side, against 8/1 um on the first schematic, because its 1/f noise dominates A1's share at 1 MHz. Its two devices give 0.60 and 0.58 pA/rtHz at tt_27, against 0.86 and 0.83 pA/rtHz on the first schematic (per-device contributions of `.noise` at 1 MHz, rerun once with the combined library on the schematic of commit 8299186), at the price of about 4 deg of local phase margin at C0 = 2 pF in a scratch comparison at tt_27.
 
 Dummy fingers and segments of the cells are in the schematic too.
 
@@ -68,15 +68,15 @@ The second stage carries 360 uA, three times the tail current, and the Miller ca
 
 `make tia-tempco` is the own run that stands in for two gaps of signoff's library. It runs the ac, loop, tran, dc and noise benches with the kit's libs.tech/ngspice models, in which res_xhigh_po keeps its temperature coefficient, at all thirteen corners and holds every binding row to its limit. A second run puts a plain resistor of equal value in place of every res_xhigh_po, so that R2 and the bias and reference resistors make their thermal noise, and holds the noise bench without its added term to 2.5 pA/rtHz. Both runs load only the corner's own files of nfet_01v8 and pfet_01v8, the non-FET parameters and the r+c files, which took about 3 s to load where the whole library took about 28 s (one operating point of the TIA at tt, timed once on this machine with the design netlist that became commit a5ceaa6). A test holds that library's operating point to the whole library's.
 
-On the schematic of commit @DESIGN@ the first run met every row. Its worst figures were 17.88 kOhm at ff_85, 6.77 MHz at ss_m40_rchigh, 164.1 ns at ss_m40_rchigh, 1.81 pA/rtHz at ff_85_rclow, 1.293 mA at ff_85_rclow and 68.9 deg at ss_85_rclow. The supply current there is 0.10 mA above signoff's figure at the same corner, because the core's res_xhigh_po loses resistance when hot. The plain-resistor run gave 2.02 pA/rtHz at ff_85_rclow, where the reference resistor, the filter resistor and the core resistor add their thermal noise to R2's.
+On the schematic of commit 8299186 the first run met every row. Its worst figures were 17.88 kOhm at ff_85, 6.77 MHz at ss_m40_rchigh, 164.1 ns at ss_m40_rchigh, 1.81 pA/rtHz at ff_85_rclow, 1.293 mA at ff_85_rclow and 68.9 deg at ss_85_rclow. The supply current there is 0.10 mA above signoff's figure at the same corner, because the core's res_xhigh_po loses resistance when hot. The plain-resistor run gave 2.02 pA/rtHz at ff_85_rclow, where the reference resistor, the filter resistor and the core resistor add their thermal noise to R2's.
 
 ## Crossings
 
-`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, and `study/crossings.md` records the run. On the schematic of commit @DESIGN@ every binding row was met at all of them. The crossing sf_m40_rchigh once stopped the operating point of the first schematic, so the benches start from a nodeset of every bias, reference and amplifier node and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner.
+`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, and `study/crossings.md` records the run. On the schematic of commit 8299186 every binding row was met at all of them. The crossing sf_m40_rchigh once stopped the operating point of the first schematic, so the benches start from a nodeset of every bias, reference and amplifier node and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner.
 
 ## DC budget
 
-The figures below are from `make tia-tempco` on the schematic of commit @DESIGN@ (libs.tech/ngspice models, `build/tempco/dc_table.md`). V_Q is `vout` at zero input, the swing is the output step at the 20 uA full-scale input, and A1 out is A1's output at full scale. The headroom of every device is in `study/local_loop.md`.
+The figures below are from `make tia-tempco` on the schematic of commit 8299186 (libs.tech/ngspice models, `build/tempco/dc_table.md`). V_Q is `vout` at zero input, the swing is the output step at the 20 uA full-scale input, and A1 out is A1's output at full scale. The headroom of every device is in `study/local_loop.md`.
 
 | Corner | Idd at 0 / full scale (mA) | V_Q (mV) | Swing (mV) | A1 out (mV) |
 |---|---|---|---|---|

@@ -6,7 +6,7 @@ The specification's thirteen corners cross the processes with temperature and th
 
 The first run, on commit 331d5e0, stopped at sf_m40_rchigh: the operating point of the ac, loop, tran and noise benches did not converge, and ngspice overflowed in the body expression of an R2 segment during gmin stepping. The benches have since started from a nodeset on the bias, reference and output nodes as well as A1's nodes, and sf_m40_rchigh is a corner of `signoff/tia.toml`, so that signoff runs every row there too.
 
-The run recorded below is on the schematic of commit @DESIGN@, with the constant-gm reference, the separate signal bias line and the resized second stage. Every binding row was met at all 32 crossings.
+The run recorded below is on the schematic of commit 8299186, with the constant-gm reference, the separate signal bias line and the resized second stage. Every binding row was met at all 32 crossings.
 
 | Row | Limit | Worst | Crossing |
 |---|---|---|---|
