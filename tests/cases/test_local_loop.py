@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from olaprimkit.tempco import RunError, parse
+from test_tia_benches import hand_margin
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "blocks" / "tia" / "tia.spice"
@@ -135,14 +136,10 @@ def test_probe_deck_against_a_known_loop(tmp_path):
         load = 1 / (s * cfb * (1 - share))
         return -amplifier * share * load / (load + rout)
 
-    low, high = 1e5, 3e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
-    margin = 180 + math.degrees(math.atan2(gain(low).imag, gain(low).real))
-    print(f"pm {pm:.2f}, hand {margin:.2f}, f_cross {crossing:.4g} MHz, hand {low / 1e6:.4g}")
+    frequency, margin = hand_margin(gain, 1e5, 3e9)
+    print(f"pm {pm:.2f}, hand {margin:.2f}, f_cross {crossing:.4g} MHz, hand {frequency / 1e6:.4g}")
     assert 30 < margin < 80
-    assert crossing == pytest.approx(low / 1e6, rel=0.02)
+    assert crossing == pytest.approx(frequency / 1e6, rel=0.02)
     assert pm == pytest.approx(margin, abs=1.0)
 
 

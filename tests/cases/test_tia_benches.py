@@ -77,6 +77,14 @@ def test_schematic_is_typed_out_by_its_script(tmp_path):
     assert out.read_bytes() == (ROOT / "blocks" / "tia" / "tia.sch").read_bytes()
 
 
+def hand_margin(gain, low, high):
+    """Unity-gain frequency and phase margin of a loop gain given as a function of frequency, by bisection."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return low, 180 + math.degrees(math.atan2(gain(low).imag, gain(low).real))
+
+
 # a stand-in loop: R2 from FB to IN with C0, an inverting gain of 100 with one pole at 10 kHz, 100 Ohm out
 LOOP_CELL = """.subckt tia VDD VSS IN OUT FB
 r2 FB IN 20k
@@ -106,13 +114,9 @@ def test_loop_bench_against_a_known_loop(tmp_path):
         v_out = amplifier * z_load / (z_load + rout)
         return -v_out * (1 / (s * c0)) / (r2 + 1 / (s * c0))
 
-    low, high = 1e3, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
-    margin = 180 + math.degrees(math.atan2(gain(low).imag, gain(low).real))
-    print(f"pm = {figures['pm'][0]:.2f}, hand {margin:.2f}, f_cross {figures['f_cross'][0]:.4g} MHz, hand {low / 1e6:.4g}")
-    assert figures["f_cross"][0] == pytest.approx(low / 1e6, rel=0.02)
+    crossing, margin = hand_margin(gain, 1e3, 1e9)
+    print(f"pm = {figures['pm'][0]:.2f}, hand {margin:.2f}, f_cross {figures['f_cross'][0]:.4g} MHz, hand {crossing / 1e6:.4g}")
+    assert figures["f_cross"][0] == pytest.approx(crossing / 1e6, rel=0.02)
     assert figures["pm"][0] == pytest.approx(margin, abs=1.0)
 
 
