@@ -11,6 +11,9 @@ TIA_CELLS := build/nbias.gds build/pcore.gds build/rbias.gds build/rfilt.gds bui
 SIZE_CELLS := build/mirror_1x4.gds build/mirror_1x1.gds build/mirror_1x2x4.gds build/pair_interdig.gds build/pair_w50.gds \
 	build/resarray_example.gds build/caparray_example.gds
 
+# a cell is rebuilt when the package or its command here changes
+CELL_SOURCES := $(OLAPRIM) Makefile $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+
 .PHONY: all tia install test pytest signoff bench clean tia-schematic tia-tempco
 
 all: tia
@@ -39,67 +42,67 @@ tia-tempco: $(OLAPRIM)
 	$(BIN)/python -m olaprimkit.tempco --netlist blocks/tia/tia.spice --decks ac,loop,tran,dc,noise --table dc --out build/tempco
 	$(BIN)/python -m olaprimkit.tempco --netlist blocks/tia/tia.spice --decks noise_plain:noise --plain --out build/tempco_plain
 
-build/nbias.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/nbias.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 5 --l 0.5 --ratio 1:1:2 --fingers 4 --dummies 1 -o $@
 
-build/pcore.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/pcore.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev pfet_01v8 --w 2 --l 2 --ratio 1:1 --dummies 1 -o $@
 
-build/rbias.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/rbias.gds: $(CELL_SOURCES)
 	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --l 4 -o $@
 
-build/rfilt.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/rfilt.gds: $(CELL_SOURCES)
 	$(OLAPRIM) resarray --dev res_xhigh_po --segments 4 --dummies 1 --w 0.35 --l 13 -o $@
 
-build/cfilt.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/cfilt.gds: $(CELL_SOURCES)
 	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 4 --w 25 --l 25 -o $@
 
-build/rref.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/rref.gds: $(CELL_SOURCES)
 	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --w 2.85 --l 3 -o $@
 
-build/cref.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/cref.gds: $(CELL_SOURCES)
 	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 2 --w 15 --l 15 -o $@
 
-build/pbias.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/pbias.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev pfet_01v8 --w 10 --l 0.5 --ratio 1:6:18:1 --dummies 1 -o $@
 
-build/inpair.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/inpair.gds: $(CELL_SOURCES)
 	$(OLAPRIM) pair --dev pfet_01v8 --style common-centroid --w 50 --l 0.5 --fingers 8 --guard ntap -o $@
 
-build/nload.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/nload.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 3 --l 1.5 --ratio 1:1 --fingers 4 --dummies 1 -o $@
 
-build/ccomp.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/ccomp.gds: $(CELL_SOURCES)
 	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 1 --w 17 --l 17 -o $@
 
-build/fsink.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/fsink.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 8 --l 1 --ratio 1:3 --dummies 1 -o $@
 
-build/mirror_1x4.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/mirror_1x4.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --dummies 1 -o $@
 
-build/mirror_1x1.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/mirror_1x1.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:1 --dummies 1 -o $@
 
-build/mirror_1x2x4.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/mirror_1x2x4.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:2:4 --dummies 1 -o $@
 
-build/pair_interdig.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/pair_interdig.gds: $(CELL_SOURCES)
 	$(OLAPRIM) pair --dev pfet_01v8 --style interdigitated --fingers 8 --guard ntap -o $@
 
-build/pair_w50.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/pair_w50.gds: $(CELL_SOURCES)
 	$(OLAPRIM) pair --dev pfet_01v8 --style common-centroid --w 50 --l 0.5 --fingers 8 --guard ntap -o $@
 
-build/r2.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/r2.gds: $(CELL_SOURCES)
 	$(OLAPRIM) resarray --dev res_xhigh_po --segments 8 --dummies 2 --strings 2 -o $@
 
-build/resarray_example.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/resarray_example.gds: $(CELL_SOURCES)
 	$(OLAPRIM) resarray --dev res_xhigh_po --segments 8 --dummies 2 -o $@
 
-build/cfb.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/cfb.gds: $(CELL_SOURCES)
 	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 6 -o $@
 
-build/caparray_example.gds: $(OLAPRIM) $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
+build/caparray_example.gds: $(CELL_SOURCES)
 	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 6 -o $@
 
 pytest: $(OLAPRIM) tia

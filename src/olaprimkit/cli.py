@@ -1,22 +1,22 @@
 """The olaprim command."""
 
 import argparse
+import inspect
 import math
 import os
 import sys
 
-from . import tech
-from .primitives import mirror as mirror_module
-from .primitives import pair as pair_module
 from . import check as check_module
 from . import sizing
-from .devices import mim as mim_module
+from .params import ParameterError
 from .primitives import caparray as caparray_module
+from .primitives import mirror as mirror_module
+from .primitives import pair as pair_module
 from .primitives import resarray as resarray_module
 from .units import ValueFormatError, parse, parse_length_um
 
-DUMMIES_MAX = 8
-RATIO_TERM_MAX = 64
+# the command's option for a parameter of the API, where the two differ
+OPTIONS = {"name": "-o"}
 
 
 class Refusal(Exception):
@@ -28,59 +28,35 @@ class Parser(argparse.ArgumentParser):
         raise Refusal(message)
 
 
-def _length(option, text, low_nm, high_nm):
+def _option(parameter):
+    return OPTIONS.get(parameter, "--" + parameter)
+
+
+def _length(text):
+    """A length option as the API takes it, in um; text that is no number goes on as it is, for the generator to
+    refuse under the parameter's name with its allowed range."""
+    if text is None:
+        return None
     try:
-        um = parse_length_um(text)
+        return parse_length_um(text)
     except ValueFormatError:
-        raise Refusal(f"{option}: '{text}' is not a number; give a length in um from {low_nm / 1000:g} to {high_nm / 1000:g}")
-    nm = um * 1000
-    if not low_nm - 1e-6 <= nm <= high_nm + 1e-6:
-        raise Refusal(f"{option}: {text} um is outside {low_nm / 1000:g} to {high_nm / 1000:g} um")
-    if abs(nm - tech.snap(nm)) > 1e-6:
-        raise Refusal(f"{option}: {text} um is off the {tech.GRID} nm grid")
-    return tech.snap(nm) / 1000
+        return text
 
 
-def _count(option, text, low, high):
+def _count(text):
     try:
         value = parse(text)
     except ValueFormatError:
-        raise Refusal(f"{option}: '{text}' is not a number; give an integer from {low} to {high}")
-    if value != int(value) or not low <= value <= high:
-        raise Refusal(f"{option}: {text} is not an integer from {low} to {high}")
-    return int(value)
-
-
-MOS_DEVICES = sorted(d for d in tech.DEVICES if "polarity" in tech.DEVICES[d])
-
-
-def _device(text, allowed=MOS_DEVICES):
-    if text not in allowed:
-        raise Refusal(f"--dev: unknown device '{text}'; allowed: {', '.join(allowed)}")
-    return text
-
-
-def _guard(dev, text):
-    allowed = tech.DEVICES[dev]["guard"]
-    if text is None:
-        return allowed
-    if text not in ("ntap", "ptap"):
-        raise Refusal(f"--guard: '{text}' is not a guard ring; allowed: ntap, ptap")
-    if text != allowed:
-        raise Refusal(f"--guard: {text} does not suit {dev}; allowed: {allowed}")
-    return text
+        return text
+    return int(value) if value == int(value) else value
 
 
 def _ratio(text):
+    """Terms of a ratio such as 1:4; an empty term is refused here, every other term by the generator."""
     terms = text.split(":")
-    if len(terms) < 2:
-        raise Refusal(f"--ratio: '{text}' needs two or more terms such as 1:4 or 1:2:4")
-    values = []
-    for term in terms:
-        if not term.isdigit() or not 1 <= int(term) <= RATIO_TERM_MAX:
-            raise Refusal(f"--ratio: '{text}' has a term outside 1 to {RATIO_TERM_MAX}")
-        values.append(int(term))
-    return values
+    if len(terms) > 1 and any(term == "" for term in terms):
+        raise Refusal(f"--ratio: '{text}' has an empty term; give terms such as 1:4 or 1:2:4")
+    return [int(term) if term.isdigit() else term for term in terms]
 
 
 def _output(path):
@@ -89,10 +65,7 @@ def _output(path):
     folder = os.path.dirname(path) or "."
     if not os.path.isdir(folder):
         raise Refusal(f"-o: folder '{folder}' does not exist")
-    name = os.path.splitext(os.path.basename(path))[0]
-    if not name or not (name[0].isalpha() and name.replace("_", "").isalnum()):
-        raise Refusal(f"-o: cell name '{name}' must be a letter followed by letters, digits or _")
-    return path, name
+    return path, os.path.splitext(os.path.basename(path))[0]
 
 
 def _command_line(argv):
@@ -100,73 +73,46 @@ def _command_line(argv):
 
 
 def _mirror(args, argv):
-    dev = _device(args.dev)
-    info = tech.DEVICES[dev]
-    w = _length("--w", args.w, info["w_min"], tech.W_MAX)
-    l = _length("--l", args.l, info["l_min"], tech.L_MAX)
-    ratio = _ratio(args.ratio)
-    dummies = _count("--dummies", args.dummies, 0, DUMMIES_MAX)
-    fingers = _count("--fingers", args.fingers, 2, tech.FINGERS_MAX)
-    if fingers % 2:
-        raise Refusal(f"--fingers: {fingers} fingers a unit is odd; give an even number from 2 to {tech.FINGERS_MAX}")
-    if sum(ratio) * fingers > tech.FINGERS_MAX:
-        raise Refusal(f"--ratio: {args.ratio} with {fingers} fingers a unit is {sum(ratio) * fingers} fingers; at most {tech.FINGERS_MAX}")
-    guard = _guard(dev, args.guard)
     path, name = _output(args.output)
-    cell = mirror_module.mirror(dev=dev, w=w, l=l, ratio=ratio, dummies=dummies, fingers=fingers,
-                                guard=guard, name=name, command=_command_line(argv))
+    cell = mirror_module.mirror(dev=args.dev, w=_length(args.w), l=_length(args.l), ratio=_ratio(args.ratio),
+                                dummies=_count(args.dummies), fingers=_count(args.fingers), guard=args.guard,
+                                name=name, command=_command_line(argv))
     return cell, path
 
 
 def _pair(args, argv):
-    dev = _device(args.dev)
-    info = tech.DEVICES[dev]
-    if args.style not in pair_module.STYLES:
-        raise Refusal(f"--style: '{args.style}' is not a style; allowed: {', '.join(pair_module.STYLES)}")
-    w = _length("--w", args.w, info["w_min"], tech.W_MAX)
-    l = _length("--l", args.l, info["l_min"], tech.L_MAX)
-    fingers = _count("--fingers", args.fingers, 1, tech.FINGERS_MAX // 2)
-    if args.style == "common-centroid" and fingers % 2:
-        raise Refusal(f"--fingers: common-centroid needs an even count a device; {fingers} is odd (allowed 2 to {tech.FINGERS_MAX // 2}, even)")
-    dummies = _count("--dummies", args.dummies, 0, DUMMIES_MAX)
-    guard = _guard(dev, args.guard)
     path, name = _output(args.output)
-    cell = pair_module.pair(dev=dev, style=args.style, w=w, l=l, fingers=fingers, dummies=dummies,
-                            guard=guard, name=name, command=_command_line(argv))
+    cell = pair_module.pair(dev=args.dev, style=args.style, w=_length(args.w), l=_length(args.l),
+                            fingers=_count(args.fingers), dummies=_count(args.dummies), guard=args.guard,
+                            name=name, command=_command_line(argv))
     return cell, path
 
 
 def _resarray(args, argv):
-    dev = _device(args.dev, ["res_xhigh_po"])
-    segments = _count("--segments", args.segments, 1, tech.FINGERS_MAX)
-    dummies = _count("--dummies", args.dummies, 0, DUMMIES_MAX)
-    strings = _count("--strings", args.strings, 1, segments)
-    if segments % strings:
-        raise Refusal(f"--strings: {strings} strings do not divide {segments} segments; give a divisor of {segments}")
-    widths = ", ".join(f"{w:g}" for w in tech.RES_WIDTHS)
-    try:
-        w = parse_length_um(args.w)
-    except ValueFormatError:
-        raise Refusal(f"--w: '{args.w}' is not a number; allowed widths are {widths} um")
-    if not any(abs(w - allowed) < 1e-9 for allowed in tech.RES_WIDTHS):
-        raise Refusal(f"--w: {args.w} um is not a width of the kit's res_xhigh_po; allowed: {widths} um")
-    l = _length("--l", args.l, round(tech.RES_L_MIN * 1000), round(tech.RES_L_MAX * 1000))
     path, name = _output(args.output)
-    cell = resarray_module.resarray(dev=dev, segments=segments, dummies=dummies, strings=strings, w=w, l=l,
+    cell = resarray_module.resarray(dev=args.dev, segments=_count(args.segments), dummies=_count(args.dummies),
+                                    strings=_count(args.strings), w=_length(args.w), l=_length(args.l),
                                     name=name, command=_command_line(argv))
     return cell, path
 
 
 def _caparray(args, argv):
-    dev = _device(args.dev, sorted(mim_module.MODELS))
-    units = _count("--units", args.units, 1, caparray_module.UNITS_MAX)
-    sides = []
-    for option, text in (("--w", args.w), ("--l", args.l)):
-        sides.append(None if text is None else _length(option, text, mim_module.SIDE_MIN, mim_module.SIDE_MAX))
     path, name = _output(args.output)
-    cell = caparray_module.caparray(dev=dev, units=units, w=sides[0], l=sides[1], name=name,
-                                    command=_command_line(argv))
+    cell = caparray_module.caparray(dev=args.dev, units=_count(args.units), w=_length(args.w), l=_length(args.l),
+                                    name=name, command=_command_line(argv))
     return cell, path
+
+
+def _default(generator, parameter):
+    """The generator's default as the command's text, so that the two cannot drift apart."""
+    value = inspect.signature(generator).parameters[parameter].default
+    if value is None:
+        return None
+    if isinstance(value, (list, tuple)):
+        return ":".join(str(term) for term in value)
+    if isinstance(value, float):
+        return f"{value:g}"
+    return str(value)
 
 
 def _positive(option, text, unit):
@@ -256,6 +202,13 @@ def size_report(result):
     widths = [max(len(row[k]) for row in table) for k in range(len(header))]
     for row in table:
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    broken = result.broken_c0_bound()
+    if broken == "lower":
+        lines.append(f"C0 = {result.c0 * 1e12:.6g} pF lies outside the allowed range, below its lower bound "
+                     f"Cfb (2 w1 / w_p1 - 1) = {result.c0_min * 1e12:.6g} pF")
+    elif broken == "upper":
+        lines.append(f"C0 = {result.c0 * 1e12:.6g} pF lies outside the allowed range, above its upper bound "
+                     f"2 C0 = {result.c0_max * 1e12:.6g} pF")
     if paper:
         lines.append("the paper's 160 ns is quoted beside Eq. (6) and is not a pass mark")
     return "\n".join(lines)
@@ -265,40 +218,46 @@ def build_parser():
     parser = Parser(prog="olaprim", description="SKY130 analog layout primitives")
     commands = parser.add_subparsers(dest="command", parser_class=Parser)
 
+    generator = mirror_module.mirror
     mirror = commands.add_parser("mirror", help="current mirror 1:N or 1:N:M...")
-    mirror.add_argument("--dev", default="nfet_01v8")
-    mirror.add_argument("--w", default="2", help="width of one finger, um")
-    mirror.add_argument("--l", default="1", help="gate length, um")
-    mirror.add_argument("--ratio", default="1:1")
-    mirror.add_argument("--dummies", default="1", help="dummy fingers at each end")
-    mirror.add_argument("--fingers", default="2", help="fingers a unit, even")
-    mirror.add_argument("--guard", default=None, help="ptap for nfet, ntap for pfet")
+    mirror.add_argument("--dev", default=_default(generator, "dev"))
+    mirror.add_argument("--w", default=_default(generator, "w"), help="width of one finger, um")
+    mirror.add_argument("--l", default=_default(generator, "l"), help="gate length, um")
+    mirror.add_argument("--ratio", default=_default(generator, "ratio"))
+    mirror.add_argument("--dummies", default=_default(generator, "dummies"), help="dummy fingers at each end")
+    mirror.add_argument("--fingers", default=_default(generator, "fingers"), help="fingers a unit, even")
+    mirror.add_argument("--guard", default=_default(generator, "guard"), help="ptap for nfet, ntap for pfet")
     mirror.add_argument("-o", "--output", required=True)
 
+    generator = pair_module.pair
     pair = commands.add_parser("pair", help="differential pair")
-    pair.add_argument("--dev", default="pfet_01v8")
-    pair.add_argument("--style", default="common-centroid")
-    pair.add_argument("--w", default="5", help="width of one finger, um")
-    pair.add_argument("--l", default="0.5", help="gate length, um")
-    pair.add_argument("--fingers", default="8", help="fingers of each device")
-    pair.add_argument("--dummies", default="1", help="dummy fingers at each end")
-    pair.add_argument("--guard", default=None, help="ntap for pfet, ptap for nfet")
+    pair.add_argument("--dev", default=_default(generator, "dev"))
+    pair.add_argument("--style", default=_default(generator, "style"))
+    pair.add_argument("--w", default=_default(generator, "w"), help="width of one finger, um")
+    pair.add_argument("--l", default=_default(generator, "l"), help="gate length, um")
+    pair.add_argument("--fingers", default=_default(generator, "fingers"), help="fingers of each device")
+    pair.add_argument("--dummies", default=_default(generator, "dummies"), help="dummy fingers at each end")
+    pair.add_argument("--guard", default=_default(generator, "guard"), help="ntap for pfet, ptap for nfet")
     pair.add_argument("-o", "--output", required=True)
 
+    generator = resarray_module.resarray
     resarray = commands.add_parser("resarray", help="res_xhigh_po array: strings of segments with dummies")
-    resarray.add_argument("--dev", default="res_xhigh_po")
-    resarray.add_argument("--segments", default="8")
-    resarray.add_argument("--dummies", default="2", help="dummy segments at each end")
-    resarray.add_argument("--strings", default="1", help="parallel strings of segments / strings in series")
-    resarray.add_argument("--w", default=f"{resarray_module.DEFAULT_W:g}", help="segment width, um")
-    resarray.add_argument("--l", default=f"{resarray_module.DEFAULT_L:g}", help="body length of a segment, um")
+    resarray.add_argument("--dev", default=_default(generator, "dev"))
+    resarray.add_argument("--segments", default=_default(generator, "segments"))
+    resarray.add_argument("--dummies", default=_default(generator, "dummies"), help="dummy segments at each end")
+    resarray.add_argument("--strings", default=_default(generator, "strings"),
+                          help="parallel strings of segments / strings in series")
+    resarray.add_argument("--w", default=_default(generator, "w"), help="segment width, um")
+    resarray.add_argument("--l", default=_default(generator, "l"), help="body length of a segment, um")
     resarray.add_argument("-o", "--output", required=True)
 
+    generator = caparray_module.caparray
     caparray = commands.add_parser("caparray", help="cap_mim_m3_1 array of equal units")
-    caparray.add_argument("--dev", default="cap_mim_m3_1")
-    caparray.add_argument("--units", default="6")
-    caparray.add_argument("--w", default=None, help="unit width, um (default: the square unit of 155 fF)")
-    caparray.add_argument("--l", default=None, help="unit length, um")
+    caparray.add_argument("--dev", default=_default(generator, "dev"))
+    caparray.add_argument("--units", default=_default(generator, "units"))
+    caparray.add_argument("--w", default=_default(generator, "w"),
+                          help="unit width, um (default: the square unit of 155 fF)")
+    caparray.add_argument("--l", default=_default(generator, "l"), help="unit length, um")
     caparray.add_argument("-o", "--output", required=True)
 
     check = commands.add_parser("check", help="signoff DRC, LVS and extraction of one cell")
@@ -311,7 +270,8 @@ def build_parser():
     size.add_argument("--f1", required=True, help="unity-gain frequency of A1")
     size.add_argument("--fp1", default=None, help="second pole of A1 (default 8 f_co, the Eq. (7) limit)")
     size.add_argument("--r1", default=None, help="source resistance, for the figures without Cfb")
-    size.add_argument("--delta", default="0.1%", help="settling band, fraction or percentage")
+    delta = inspect.signature(sizing.size_tia).parameters["delta"].default
+    size.add_argument("--delta", default=f"{delta * 100:g}%", help="settling band, fraction or percentage")
     return parser
 
 
@@ -331,11 +291,11 @@ def main(argv=None):
             report = size_report(_size(args, argv))
         else:
             cell, path = BUILDERS[args.command](args, argv)
-            problem = cell_problem(cell)
-            if problem:
-                raise Refusal(problem)
     except Refusal as refusal:
         print(f"olaprim: {refusal}", file=sys.stderr)
+        return 2
+    except ParameterError as error:
+        print(f"olaprim: {_option(error.name)}: {error.detail}", file=sys.stderr)
         return 2
     except check_module.CheckInputError as error:
         print(f"olaprim: {error}", file=sys.stderr)
@@ -349,21 +309,6 @@ def main(argv=None):
     for written in cell.write(path):
         print(written)
     return 0
-
-
-def cell_problem(cell):
-    """Geometry the options allow but the kit does not: diffusion out of tap reach."""
-    reach = tech.RULES["LU.2"] - 1000
-    if cell.layout.find_layer(*tech.LAYERS["diff"]) is None:
-        return None
-    diff = cell.top.bbox_per_layer(cell.layout.find_layer(*tech.LAYERS["diff"]))
-    tap = cell.top.bbox_per_layer(cell.layout.find_layer(*tech.LAYERS["tap"]))
-    half_x = (diff.width() / 2) + (diff.left - tap.left)
-    half_y = (diff.height() / 2) + (diff.bottom - tap.bottom)
-    if min(half_x, half_y) > reach:
-        return (f"--w: the row is {diff.width() / 1000:g} x {diff.height() / 1000:g} um, so its middle lies "
-                f"beyond the {tech.RULES['LU.2'] / 1000:g} um tap reach (LU.2); use a narrower W or fewer fingers")
-    return None
 
 
 if __name__ == "__main__":

@@ -126,8 +126,15 @@ def bandwidth_3db(w_co, w_p):
     """-3 dB frequency of w_co w_p / (s^2 + w_p s + w_co w_p), rad/s."""
     product = w_co * w_p
     b = w_p ** 2 - 2 * product
-    x = (-b + math.sqrt(b * b + 4 * product ** 2)) / 2
+    root = math.sqrt(b * b + 4 * product ** 2)
+    # the second form avoids cancellation when w_p is far above w_co
+    x = (root - b) / 2 if b <= 0 else 2 * product ** 2 / (b + root)
     return math.sqrt(x)
+
+
+# C0 within this fraction of a bound of its allowed range counts as on it; without --fp1, C0 lies exactly on
+# the lower bound, which rounding would otherwise put a part in 1e16 outside
+BOUND_TOLERANCE = 1e-9
 
 
 @dataclass
@@ -156,6 +163,14 @@ class TiaSizing:
     @property
     def improvement(self):
         return None if self.tau_plain is None else self.tau_plain / self.tau_eq6
+
+    def broken_c0_bound(self):
+        """'lower' or 'upper' where C0 lies outside its allowed range c0_min to c0_max, else None."""
+        if self.c0 < self.c0_min * (1 - BOUND_TOLERANCE):
+            return "lower"
+        if self.c0 > self.c0_max * (1 + BOUND_TOLERANCE):
+            return "upper"
+        return None
 
 
 def size_tia(c0, r2, f1, fp1=None, delta=1e-3, r1=None):

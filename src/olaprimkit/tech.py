@@ -156,6 +156,10 @@ W_MAX = 100000
 L_MAX = 20000
 FINGERS_MAX = 200
 
+# met2 buses of the generators' rows, a drawing choice and not a rule: height and the gap before each bus
+BUS_HEIGHT = 400
+BUS_GAP = 300
+
 
 def snap(value):
     """Round a length in nm to the 5 nm manufacturing grid."""

@@ -121,11 +121,22 @@ def plain_netlist(netlist, corner, models, folder):
     return path
 
 
-def prepare(deck, corner, netlist, models, folder):
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I | re.M)
+
+
+def prepare(deck, corner, netlist, models, folder, root=None):
+    """The deck with the corner's library, the netlist, temperature and parameters, written into the folder.
+
+    $ROOT in the deck is the project's root (root, or else the working folder), as signoff reads it; a file
+    that the deck includes and that does not exist fails the run.
+    """
     folder.mkdir(parents=True, exist_ok=True)
+    text = Path(deck).read_text().replace("$ROOT", str(Path(root or Path.cwd()).resolve()))
+    for included in INCLUDE.findall(text):
+        if not (Path(folder) / included).is_file():
+            raise RunError(f"{deck} includes {included}, which does not exist")
     library = corner_library(corner, models, folder)
     shutil.copy(models / "spinit", folder / ".spiceinit")
-    text = Path(deck).read_text()
     title, _, body = text.partition("\n")
     params = {"vdd": corner["vdd"], **corner.get("params", {})}
     header = [f".include {library.resolve()}", f".include {Path(netlist).resolve()}", f".temp {corner['temp']}"]
@@ -153,7 +164,10 @@ def parse(output):
 
 
 def simulate(path):
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"ngspice cannot be started: {error}")
     output = done.stdout + done.stderr
     (path.parent / "run.txt").write_text(output)
     if done.returncode != 0:
@@ -206,8 +220,12 @@ def binding_rows(limits, decks):
     return rows
 
 
-def run(netlist, limits_path, benches, decks, out, jobs=None, corners=None, plain=False):
-    """Run each deck at each corner; a deck given as FILE:BENCH is judged as BENCH."""
+def run(netlist, limits_path, benches, decks, out, jobs=None, corners=None, plain=False, root=None):
+    """Run each deck at each corner; a deck given as FILE:BENCH is judged as BENCH.
+
+    A run whose simulation fails, or whose simulator cannot be started, is reported as a failure of each row
+    that it would have judged, with its message.
+    """
     limits = tomllib.loads(Path(limits_path).read_text())
     models = kit_models()
     selected = [c for c in limits["corner"] if corners is None or c["name"] in corners]
@@ -224,9 +242,9 @@ def run(netlist, limits_path, benches, decks, out, jobs=None, corners=None, plai
         folder = Path(out) / corner["name"] / deck
         try:
             source = plain_netlist(netlist, corner, models, folder / "plain") if plain else netlist
-            path = prepare(Path(benches) / f"{deck}.sp", corner, source, models, folder)
+            path = prepare(Path(benches) / f"{deck}.sp", corner, source, models, folder, root)
             return corner["name"], judged[deck], simulate(path), None
-        except RunError as error:
+        except (RunError, OSError) as error:
             return corner["name"], judged[deck], {}, str(error)
 
     tasks = [(corner, deck) for corner in selected for deck in judged]

@@ -33,3 +33,8 @@ def parse_length_um(text):
         raise ValueFormatError(f"'{text}' is not a number")
     value = parse(text)
     return value * 1e6 if match.group(2) else value
+
+
+def um_text(nm):
+    """A length in nm written in um for a netlist: three decimals at most, no trailing zeros (1410 is 1.41)."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")

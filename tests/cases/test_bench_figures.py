@@ -19,7 +19,7 @@ CL = units.parse(CORNER["params"]["cl"])
 def run_bench(folder, bench, cell_text):
     cell = folder / "cell.spice"
     cell.write_text(cell_text)
-    deck = tempco.prepare(BENCHES / f"{bench}.sp", CORNER, cell, tempco.kit_models(), folder / "run")
+    deck = tempco.prepare(BENCHES / f"{bench}.sp", CORNER, cell, tempco.kit_models(), folder / "run", ROOT)
     return tempco.simulate(deck)
 
 

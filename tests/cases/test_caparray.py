@@ -4,6 +4,7 @@ import pytest
 from olaprimkit import tech
 from olaprimkit.devices import mim
 from olaprimkit.primitives.caparray import caparray
+from test_refusals import api_call, refused_by_api
 
 
 def devices_of(spice):
@@ -67,22 +68,38 @@ def test_default_array_is_close_to_0p93_pf():
 CFB = ["caparray", "--dev", "cap_mim_m3_1", "--units", "6"]
 
 
-@pytest.mark.parametrize("args, option", [
-    (["caparray", "--dev", "nokit", "--units", "6"], "--dev"),
-    (["caparray", "--dev", "cap_mim_m3_1", "--units", "0"], "--units"),
-    (["caparray", "--dev", "cap_mim_m3_1", "--units", "101"], "--units"),
-    (CFB + ["--w", "1.995"], "--w"),
-    (CFB + ["--l", "1.995"], "--l"),
-    (CFB + ["--w", "30.005"], "--w"),
-    (CFB + ["--w", "8x"], "--w"),
-    (["caparray", "--dev", "cap_mim_m3_1", "--units", "six"], "--units"),
-], ids=["nokit", "units 0", "units 101", "W below minimum", "L below minimum", "W above maximum", "garbled W", "garbled units"])
-def test_refused(run, tmp_path, args, option):
+REFUSED = [
+    ("nokit", ["caparray", "--dev", "nokit", "--units", "6"], "--dev"),
+    ("units 0", ["caparray", "--dev", "cap_mim_m3_1", "--units", "0"], "--units"),
+    ("units 101", ["caparray", "--dev", "cap_mim_m3_1", "--units", "101"], "--units"),
+    ("W below minimum", CFB + ["--w", "1.995"], "--w"),
+    ("L below minimum", CFB + ["--l", "1.995"], "--l"),
+    ("W above maximum", CFB + ["--w", "30.005"], "--w"),
+    ("garbled W", CFB + ["--w", "8x"], "--w"),
+    ("garbled units", ["caparray", "--dev", "cap_mim_m3_1", "--units", "six"], "--units"),
+]
+
+
+@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
+def test_refused(run, tmp_path, case, args, option):
     status, out, err = run(*args, "-o", "cell.gds")
     assert status == 2 and len(err) == 1 and option in err[0]
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("args", [CFB + ["--w", "2", "--l", "30"], ["caparray", "--units", "1"]])
+@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
+def test_refused_by_the_api(case, args, option):
+    refused_by_api(args, option)
+
+
+ACCEPTED = [CFB + ["--w", "2", "--l", "30"], ["caparray", "--units", "1"]]
+
+
+@pytest.mark.parametrize("args", ACCEPTED)
 def test_accepted(run, tmp_path, args):
     assert run(*args, "-o", "cell.gds")[0] == 0
+
+
+@pytest.mark.parametrize("args", ACCEPTED)
+def test_accepted_by_the_api(args):
+    assert api_call(args).pin_names == ["TOP", "BOT"]

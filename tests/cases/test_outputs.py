@@ -177,3 +177,14 @@ def test_mirror_units_are_symmetric(ratio, expected):
     order = unit_order(list(ratio))
     assert order == expected
     assert order == order[::-1]
+
+
+@pytest.mark.parametrize("command", ["mirror", "pair", "resarray", "caparray"])
+def test_command_defaults_are_the_generators(run, tmp_path, command):
+    assert run(command, "-o", "cli.gds")[0] == 0
+    getattr(olaprimkit, command)(name="cli").write(str(tmp_path / "api.gds"))
+    for ext in ("gds", "pins"):
+        assert (tmp_path / f"cli.{ext}").read_bytes() == (tmp_path / f"api.{ext}").read_bytes(), ext
+    cli_spice = (tmp_path / "cli.spice").read_text().split("\n", 1)
+    api_spice = (tmp_path / "api.spice").read_text().split("\n", 1)
+    assert cli_spice[0] == f"* olaprim {command} -o cli.gds" and cli_spice[1] == api_spice[1]

@@ -1,7 +1,13 @@
 import subprocess
 import sys
 
+import klayout.db as kdb
 import pytest
+
+import olaprimkit
+from olaprimkit import params, tech
+from olaprimkit.cell import Cell
+from olaprimkit.primitives.frame import TAP_REACH, check_tap_reach
 
 MIRROR = ["mirror", "--dev", "nfet_01v8", "--w", "2", "--l", "1", "--ratio", "1:4", "--dummies", "1"]
 PAIR = ["pair", "--dev", "pfet_01v8", "--style", "common-centroid", "--fingers", "8", "--guard", "ntap"]
@@ -39,6 +45,10 @@ REFUSED = [
     ("ptap around a pfet", swap(PAIR, "--guard", "ptap"), "--guard"),
     ("unknown style", swap(PAIR, "--style", "spiral"), "--style"),
     ("diffusion beyond tap reach", PAIR + ["--w", "100", "--fingers", "30"], "--w"),
+    ("interdigitated pair of one finger a device", swap(swap(PAIR, "--style", "interdigitated"), "--fingers", "1"),
+     "--fingers"),
+    ("interdigitated pair of two fingers a device", swap(swap(PAIR, "--style", "interdigitated"), "--fingers", "2"),
+     "--fingers"),
 ]
 
 
@@ -48,6 +58,120 @@ def test_refused(run, tmp_path, case, args, option):
     assert status == 2
     assert len(err) == 1 and option in err[0]
     assert list(tmp_path.iterdir()) == []
+
+
+def api_value(option, text):
+    """What a caller of the API would pass: a tuple for a ratio, a number where the text is a plain one."""
+    if option == "--ratio":
+        return tuple(int(term) if term.isdigit() else term for term in text.split(":"))
+    try:
+        number = float(text)
+    except ValueError:
+        return text
+    return int(number) if number.is_integer() else number
+
+
+def api_call(args):
+    kwargs = {args[k].lstrip("-"): api_value(args[k], args[k + 1]) for k in range(1, len(args), 2)}
+    return getattr(olaprimkit, args[0])(**kwargs)
+
+
+def refused_by_api(args, option):
+    with pytest.raises(ValueError) as caught:
+        api_call(args)
+    error = caught.value
+    assert isinstance(error, params.ParameterError)
+    assert error.name == option.lstrip("-")
+    assert str(error).startswith(error.name + ": ")
+    return error
+
+
+@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
+def test_refused_by_the_api(tmp_path, monkeypatch, case, args, option):
+    monkeypatch.chdir(tmp_path)
+    refused_by_api(args, option)
+    assert list(tmp_path.iterdir()) == []
+
+
+API_REFUSED = [
+    ("W as text", {"w": "2"}, "w"),
+    ("W not finite", {"w": float("nan")}, "w"),
+    ("fingers not whole", {"fingers": 2.5}, "fingers"),
+    ("fingers as a flag", {"fingers": True}, "fingers"),
+    ("ratio as text", {"ratio": "1:4"}, "ratio"),
+    ("cell name with a dash", {"name": "m-1"}, "name"),
+    ("cell name starting with a digit", {"name": "1m"}, "name"),
+]
+
+
+@pytest.mark.parametrize("case, kwargs, name", API_REFUSED, ids=[c[0] for c in API_REFUSED])
+def test_api_refuses_wrong_types(case, kwargs, name):
+    with pytest.raises(params.ParameterError) as caught:
+        olaprimkit.mirror(**kwargs)
+    assert caught.value.name == name
+
+
+def test_empty_ratio_term_is_named(run):
+    status, out, err = run(*swap(MIRROR, "--ratio", "1:4:"), "-o", "cell.gds")
+    assert status == 2 and len(err) == 1
+    assert "--ratio" in err[0] and "empty term" in err[0]
+
+
+def test_tap_reach_message_says_what_is_refused(run):
+    status, out, err = run(*PAIR, "--w", "100", "--fingers", "30", "-o", "cell.gds")
+    assert status == 2
+    assert f"{TAP_REACH / 1000:g} um" in err[0] and "LU.2" in err[0]
+
+
+def reach_cell(half_x, half_y, margin=1000):
+    """A diffusion box whose middle lies half_x + margin and half_y + margin from the outer edge of its tap."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU_UM
+    top = layout.create_cell("reach")
+    top.shapes(layout.layer(*tech.LAYERS["diff"])).insert(kdb.Box(0, 0, 2 * half_x, 2 * half_y))
+    outer = kdb.Region(kdb.Box(-margin, -margin, 2 * half_x + margin, 2 * half_y + margin))
+    inner = kdb.Region(kdb.Box(-margin // 2, -margin // 2, 2 * half_x + margin // 2, 2 * half_y + margin // 2))
+    top.shapes(layout.layer(*tech.LAYERS["tap"])).insert(outer - inner)
+    return Cell("reach", layout, top, "", [])
+
+
+@pytest.mark.parametrize("near, far", [(TAP_REACH, 30000), (30000, TAP_REACH)])
+def test_row_on_the_tap_reach_is_drawn(near, far):
+    check_tap_reach(reach_cell(near - 1000, far - 1000))
+
+
+@pytest.mark.parametrize("near, far", [(TAP_REACH + 1, 30000), (30000, TAP_REACH + 1)])
+def test_row_one_nm_past_the_tap_reach_is_refused(near, far):
+    with pytest.raises(params.ParameterError) as caught:
+        check_tap_reach(reach_cell(near - 1000, far - 1000))
+    assert caught.value.name == "w"
+
+
+def test_tap_reach_is_lu2_less_a_micron():
+    assert TAP_REACH == tech.RULES["LU.2"] - 1000 == 14000
+
+
+TOLERANCE_UM = params.TOLERANCE_NM / 1000
+
+
+@pytest.mark.parametrize("value, expected", [
+    (0.42 - TOLERANCE_UM / 2, 0.42),
+    (100 + TOLERANCE_UM / 2, 100.0),
+    (2 + TOLERANCE_UM / 2, 2.0),
+])
+def test_length_within_the_grid_tolerance_is_taken(value, expected):
+    assert params.length("w", value, 420, 100000) == expected
+
+
+@pytest.mark.parametrize("value, words", [
+    (0.42 - 2 * TOLERANCE_UM, "outside"),
+    (100 + 2 * TOLERANCE_UM, "outside"),
+    (2 + 2 * TOLERANCE_UM, "off the 5 nm grid"),
+])
+def test_length_just_outside_the_grid_tolerance_is_refused(value, words):
+    with pytest.raises(params.ParameterError) as caught:
+        params.length("w", value, 420, 100000)
+    assert caught.value.name == "w" and words in str(caught.value)
 
 
 def test_missing_output_folder(run, tmp_path):
@@ -72,6 +196,7 @@ ACCEPTED = [
     ("W with a suffix", swap(MIRROR, "--w", "2u")),
     ("six fingers common-centroid", swap(PAIR, "--fingers", "6")),
     ("odd fingers interdigitated", swap(swap(PAIR, "--style", "interdigitated"), "--fingers", "7")),
+    ("three fingers interdigitated", swap(swap(PAIR, "--style", "interdigitated"), "--fingers", "3")),
     ("wide and short row", PAIR + ["--w", "1", "--fingers", "40"]),
     ("narrow and tall row", PAIR + ["--w", "100", "--fingers", "2"]),
 ]
@@ -82,3 +207,10 @@ def test_accepted(run, tmp_path, case, args):
     status, out, err = run(*args, "-o", "cell.gds")
     assert status == 0, err
     assert sorted(p.name for p in tmp_path.iterdir()) == ["cell.gds", "cell.pins", "cell.spice"]
+
+
+@pytest.mark.parametrize("case, args", [c for c in ACCEPTED if "suffix" not in c[0]],
+                         ids=[c[0] for c in ACCEPTED if "suffix" not in c[0]])
+def test_accepted_by_the_api(case, args):
+    cell = api_call(args)
+    assert cell.pin_names

@@ -2,7 +2,7 @@ import pytest
 
 from olaprimkit.primitives import resarray
 from test_outputs import layer_region
-from test_refusals import swap
+from test_refusals import api_call, refused_by_api, swap
 
 R2 = ["resarray", "--dev", "res_xhigh_po", "--segments", "8", "--dummies", "2", "--strings", "2"]
 
@@ -29,9 +29,22 @@ def test_refused(run, tmp_path, case, args, option):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("args", [R2 + ["--l", "0.55"], swap(R2, "--strings", "8"), R2 + ["--w", "0.35"]])
+@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
+def test_refused_by_the_api(case, args, option):
+    refused_by_api(args, option)
+
+
+ACCEPTED = [R2 + ["--l", "0.55"], swap(R2, "--strings", "8"), R2 + ["--w", "0.35"]]
+
+
+@pytest.mark.parametrize("args", ACCEPTED)
 def test_accepted(run, tmp_path, args):
     assert run(*args, "-o", "cell.gds")[0] == 0
+
+
+@pytest.mark.parametrize("args", ACCEPTED)
+def test_accepted_by_the_api(args):
+    assert api_call(args).pin_names == ["A", "B", "SUB"]
 
 
 def test_r2_netlist():

@@ -1,4 +1,8 @@
+from dataclasses import replace
+
 import pytest
+
+from olaprimkit import cli, sizing
 
 SPEC = ["size", "tia", "--c0", "10p", "--r2", "20k", "--f1", "400M"]
 
@@ -89,3 +93,43 @@ def test_delta_just_inside(run, delta):
 def test_unknown_block(run):
     status, out, err = run("size", "csa", "--c0", "10p", "--r2", "20k", "--f1", "400M")
     assert status == 2 and len(err) == 1
+
+
+def test_t0_is_printed_positive(run):
+    status, out, _ = run("size", "tia", "--r1", "10k", "--c0", "30p", "--r2", "10k", "--f1", "800M")
+    assert status == 0
+    line = row(out, "T0 = C0 R1 R2 / (R1 + R2)")
+    assert line.split()[9:11] == ["150", "ns"]
+
+
+def test_half_a_hertz_second_pole_is_taken(run):
+    status, out, err = run(*SPEC, "--fp1", "0.5")
+    assert status == 0 and err == []
+    assert "Eq. (8)" in row(out, "Cfb")
+
+
+def c0_lines(lines):
+    return [line for line in lines if "outside the allowed range" in line]
+
+
+LIMIT_HZ = 8 * sizing.size_tia(10e-12, 20e3, 400e6).f_co
+
+
+@pytest.mark.parametrize("fp1, outside", [(None, False), (LIMIT_HZ * (1 - 1e-6), True), (LIMIT_HZ * (1 + 1e-6), False)],
+                         ids=["on the lower bound", "just past the lower bound", "just inside"])
+def test_c0_outside_its_range_is_said(run, fp1, outside):
+    status, out, _ = run(*SPEC, *([] if fp1 is None else ["--fp1", f"{fp1:.9e}"]))
+    assert status == 0
+    lines = c0_lines(out)
+    assert len(lines) == (1 if outside else 0)
+    if outside:
+        assert "C0 = 10 pF" in lines[0] and "below its lower bound" in lines[0]
+
+
+def test_c0_above_the_upper_bound_is_said():
+    # size_tia puts the upper bound at 2 C0, so the report is given a result that lies above it
+    result = sizing.size_tia(10e-12, 20e3, 400e6, fp1=2 * LIMIT_HZ)
+    past = cli.size_report(replace(result, c0=result.c0_max * (1 + 1e-6))).splitlines()
+    inside = cli.size_report(replace(result, c0=result.c0_max * (1 - 1e-6))).splitlines()
+    assert len(c0_lines(past)) == 1 and "above its upper bound" in c0_lines(past)[0]
+    assert c0_lines(inside) == []

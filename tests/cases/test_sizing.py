@@ -1,6 +1,7 @@
 import math
 import shutil
 import subprocess
+from dataclasses import replace
 
 import pytest
 
@@ -126,6 +127,46 @@ def test_bad_values_refused(field, value):
 def test_bandwidth_at_critical_damping():
     assert sizing.bandwidth_3db(1.0, 4.0) == pytest.approx(2 * math.sqrt(math.sqrt(2) - 1), rel=1e-12)
     assert sizing.bandwidth_3db(1.0, 1e6) == pytest.approx(1.0, rel=1e-5)
+
+
+def test_bandwidth_of_a_far_second_pole_is_w_co():
+    assert sizing.bandwidth_3db(1.0, 1e12) == pytest.approx(1.0, rel=1e-9)
+    assert sizing.bandwidth_3db(0.39, 2.4e9) == pytest.approx(0.39, rel=1e-9)
+
+
+def test_second_pole_of_half_a_hertz_is_taken():
+    """A legal input that puts the loop far under Eq. (8)."""
+    result = size_tia(10e-12, 20e3, 400e6, fp1=0.5)
+    assert result.eq8 and not result.fp1_assumed
+    assert result.f_co == pytest.approx(0.5 / 8, rel=1e-12)
+    assert result.cfb == pytest.approx(8 / (TWO_PI * 0.5 * 20e3), rel=1e-12)
+    assert result.f_3db == pytest.approx(result.f_co, rel=1e-6)
+    assert result.broken_c0_bound() == "lower"
+
+
+@pytest.mark.parametrize("value", [0, -0.5, float("nan"), float("inf")])
+def test_bad_second_pole_refused(value):
+    with pytest.raises(SizingError, match="fp1"):
+        size_tia(10e-12, 20e3, 400e6, fp1=value)
+
+
+def test_t0_of_the_paper_example():
+    # T0 = C0 R1 R2 / (R1 + R2) = 30 pF x 5 kOhm
+    result = size_tia(30e-12, 10e3, 800e6, delta=1e-4, r1=10e3)
+    assert result.t0 == pytest.approx(150e-9, rel=1e-12)
+    assert result.f_co_plain == pytest.approx(1 / (4 * 150e-9) / TWO_PI, rel=1e-12)
+
+
+def test_c0_bounds_just_past_and_just_inside():
+    limit = 8 * size_tia(10e-12, 20e3, 400e6).f_co
+    # without fp1, C0 lies on the lower bound
+    assert size_tia(10e-12, 20e3, 400e6).broken_c0_bound() is None
+    assert size_tia(10e-12, 20e3, 400e6, fp1=limit * (1 - 1e-6)).broken_c0_bound() == "lower"
+    assert size_tia(10e-12, 20e3, 400e6, fp1=limit * (1 + 1e-6)).broken_c0_bound() is None
+    # size_tia sets the upper bound at 2 C0, so only a changed result can lie above it
+    result = size_tia(10e-12, 20e3, 400e6, fp1=limit * 2)
+    assert replace(result, c0=result.c0_max * (1 + 1e-6)).broken_c0_bound() == "upper"
+    assert replace(result, c0=result.c0_max * (1 - 1e-6)).broken_c0_bound() is None
 
 
 def test_step_response_against_ngspice(tmp_path):

@@ -72,6 +72,59 @@ def test_corner_library_matches_the_kit_library(tmp_path):
     assert values[0] == pytest.approx(values[1], abs=0.01)
 
 
+@pytest.mark.parametrize("process", sorted({c["process"] for c in LIMITS["corner"]}))
+def test_corner_library_holds_the_corner_and_nothing_else(tmp_path, process):
+    corner = next(c for c in LIMITS["corner"] if c["process"] == process)
+    models = tempco.kit_models()
+    lines = tempco.corner_library(corner, models, tmp_path).read_text().splitlines()
+    assert lines[:2] == [".param mc_mm_switch=0", ".param mc_pr_switch=0"]
+    included = []
+    for line in lines[2:]:
+        assert line.startswith('.include "') and line.endswith('"'), line
+        included.append(Path(line[len('.include "'):-1]))
+    assert all(path.is_absolute() and path.is_file() for path in included)
+    names = [path.name for path in included]
+    families = {name.split("__")[1] for name in names if name.startswith("sky130_fd_pr__")}
+    assert families == {"nfet_01v8", "pfet_01v8"}
+    assert f"sky130_fd_pr__pfet_01v8__{process}.corner.spice" in names
+    assert any(name.startswith(f"sky130_fd_pr__nfet_01v8__{process}.") for name in names)
+    assert included.count(models / "corners" / process / "nonfet.spice") == 1
+    assert not any(name.endswith("rf.spice") for name in names)
+    passives = tempco.PASSIVES[corner.get("res")]
+    assert names[-2:] == [f"{passives}.spice", f"{passives}__lin.spice"]
+
+
+@pytest.mark.parametrize("failure", [RunError("ngspice exited with 1"), FileNotFoundError("no ngspice")])
+def test_a_failing_worker_reports_its_corner(tmp_path, monkeypatch, failure):
+    def simulate(path):
+        if "tt_27" in path.parts:
+            raise failure
+        return {"zt_100k": [19.3], "bw_3db": [10.0]}
+    monkeypatch.setattr(tempco, "simulate", simulate)
+    rows, results = tempco.run(ROOT / "blocks" / "tia" / "tia.spice", ROOT / "signoff" / "tia.limits.toml",
+                               ROOT / "blocks" / "tia" / "benches", ["ac"], tmp_path / "out",
+                               corners=["tt_27", "ss_85"], root=ROOT)
+    assert rows
+    for row in rows:
+        assert row.failures == [f"tt_27: {failure}"] and not row.met
+        assert [corner for corner, _ in row.values] == ["ss_85"]
+    assert "failed run" in tempco.report(rows) and str(failure) in tempco.report(rows)
+
+
+def test_a_missing_included_file_fails_the_run(tmp_path):
+    bench = tmp_path / "ac.sp"
+    bench.write_text("tia ac\n.include $ROOT/none/nodeset.spice\n.end\n")
+    with pytest.raises(RunError, match="nodeset.spice"):
+        tempco.prepare(bench, CORNERS["tt_27"], ROOT / "blocks" / "tia" / "tia.spice", tempco.kit_models(),
+                       tmp_path / "run", ROOT)
+
+
+def test_root_is_written_into_the_deck(tmp_path):
+    deck = tempco.prepare(ROOT / "blocks" / "tia" / "benches" / "ac.sp", CORNERS["tt_27"],
+                          ROOT / "blocks" / "tia" / "tia.spice", tempco.kit_models(), tmp_path / "run", ROOT)
+    assert f".include {ROOT}/blocks/tia/benches/nodeset.spice" in deck.read_text().splitlines()
+
+
 def test_plain_netlist_replaces_every_resistor(tmp_path):
     netlist = ROOT / "blocks" / "tia" / "tia.spice"
     text = netlist.read_text()

@@ -28,7 +28,7 @@ def test_added_noise_term_matches_a_plain_resistor(tmp_path, corner):
     """The noise deck's added 4kT/R2 against ngspice's own noise of a plain resistor of that value."""
     cell = tmp_path / "cell.spice"
     cell.write_text(PLAIN_CELL)
-    deck = tempco.prepare(BENCHES / "noise.sp", CORNERS[corner], cell, tempco.kit_models(), tmp_path / "run")
+    deck = tempco.prepare(BENCHES / "noise.sp", CORNERS[corner], cell, tempco.kit_models(), tmp_path / "run", ROOT)
     figures = tempco.simulate(deck)
     simulated, added = figures["in_amplifier"][0], figures["in_r2"][0]
     kelvin = CORNERS[corner]["temp"] + 273.15
@@ -101,7 +101,7 @@ def test_loop_bench_against_a_known_loop(tmp_path):
     """The Tian probe's phase margin against the loop gain of the stand-in, solved by hand."""
     cell = tmp_path / "cell.spice"
     cell.write_text(LOOP_CELL)
-    deck = tempco.prepare(BENCHES / "loop.sp", CORNERS["tt_27"], cell, tempco.kit_models(), tmp_path / "run")
+    deck = tempco.prepare(BENCHES / "loop.sp", CORNERS["tt_27"], cell, tempco.kit_models(), tmp_path / "run", ROOT)
     figures = tempco.simulate(deck)
 
     c0, cl, r2, rout = 10e-12, 2e-12, 20e3, 100.0

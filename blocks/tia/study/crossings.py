@@ -53,7 +53,7 @@ def main():
     (out / "crossings.limits.toml").write_text("\n".join(lines) + "\n")
     rows, results = tempco.run(ROOT / "blocks" / "tia" / "tia.spice", out / "crossings.limits.toml",
                                ROOT / "blocks" / "tia" / "benches", ["ac", "loop", "tran", "dc", "noise"], out,
-                               jobs=int(sys.argv[1]) if len(sys.argv) > 1 else None)
+                               jobs=int(sys.argv[1]) if len(sys.argv) > 1 else None, root=ROOT)
     print(f"{len(extra)} crossings")
     print(tempco.report(rows))
     print(tempco.corner_table(results, "dc"))

@@ -29,10 +29,12 @@ PASSIVES = {None: ("nom", "res_typical__cap_typical"), "high": ("high", "res_hig
             "low": ("low", "res_low__cap_low")}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
-NODESET = """.nodeset v(in)=0.22 v(out)=0.22 v(xdut.y)=0.85 v(xdut.x1)=0.75 v(xdut.da)=0.84 v(xdut.tail)=1.3
-+ v(xdut.nb)=0.62 v(xdut.pb)=0.37 v(xdut.pf)=0.37 v(xdut.rs)=0.075 v(xdut.su)=0 v(xdut.pb2)=0.7
-+ v(xdut.ns)=0.68 v(xdut.ref)=0.22"""
-SPLIT_NODESET = NODESET.replace("v(xdut.y)=0.85", "v(y)=0.85 v(yl)=0.85")
+# the benches' start near the operating point, without its comment lines
+NODESET_FILE = ROOT / "blocks" / "tia" / "benches" / "nodeset.spice"
+NODESET = "\n".join(line for line in NODESET_FILE.read_text().splitlines() if not line.startswith("*"))
+if "v(xdut.y)=" not in NODESET:
+    raise RuntimeError("the benches' nodeset no longer sets v(xdut.y), which the split cell replaces")
+SPLIT_NODESET = re.sub(r"v\(xdut\.y\)=(\S+)", r"v(y)=\1 v(yl)=\1", NODESET)
 
 PROBE_BENCH = """xdut vdd 0 in out out y yl tia_split
 vvdd vdd 0 {{vdd}}

@@ -3,6 +3,7 @@
 import math
 
 from .. import tech
+from ..units import um_text
 from .via import cut_array
 
 M = tech.MIM_RULES
@@ -84,8 +85,4 @@ def tie_plates(drawing, cap, side):
 
 def spice_line(name, top, bottom, dev, w, l):
     """Top plate first, as the kit's symbol and Magic's extraction order the terminals."""
-    return f"X{name} {top} {bottom} {MODELS[dev]} W={_um(w)} L={_um(l)}\n"
-
-
-def _um(nm):
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return f"X{name} {top} {bottom} {MODELS[dev]} W={um_text(w)} L={um_text(l)}\n"

@@ -11,6 +11,7 @@ own bus.  Dummy fingers at the row ends are tied to their outer regions.
 from dataclasses import dataclass, field
 
 from .. import tech
+from ..units import um_text
 from .via import cut_array
 
 R = tech.RULES
@@ -20,8 +21,9 @@ INNER_REGION = 2 * R["licon.11"] + R["licon.1"]
 STRIP_WIDTH = R["via.1a"] + 2 * R["via.4a"]
 STRAP_GAP = R["poly.8"] + R["poly.2"]
 STRAP_HEIGHT = R["licon.1"] + 2 * R["licon.8a"]
-BUS_GAP = 300
-BUS_HEIGHT = 400
+# the strap side of a dummy gate tied to an end region whose strip runs up or down
+TIE_SIDE = {"down": "bottom", "up": "top"}
+MOS_DEVICES = sorted(d for d in tech.DEVICES if "polarity" in tech.DEVICES[d])
 
 
 @dataclass
@@ -86,12 +88,26 @@ def draw_row(drawing, dev, w, l, regions, fingers, top_buses, bottom_buses, dumm
     fingers: (net, side) for each gate, side "top" or "bottom"
     dummies: fingers at each end whose gates tie to their outer regions
     """
+    if len(regions) != len(fingers) + 1:
+        raise ValueError("a row needs one region more than fingers")
+    row = _place(drawing, dev, w, l, regions, fingers, dummies)
+    mcon_span = _contact_regions(drawing, row)
+    top_y = (w + STRAP_GAP, w + STRAP_GAP + STRAP_HEIGHT)
+    bottom_y = (-STRAP_GAP - STRAP_HEIGHT, -STRAP_GAP)
+    stubs = []
+    for strap in _straps(row, dummies, top_y, bottom_y):
+        stub = _draw_strap(drawing, row, *strap)
+        if stub:
+            stubs.append(stub)
+    _draw_buses(drawing, row, top_buses, bottom_buses, top_y, bottom_y)
+    _draw_strips(drawing, row, mcon_span, stubs)
+    return row
+
+
+def _place(drawing, dev, w, l, regions, fingers, dummies):
+    """Diffusion, implant and the x extent of every region and finger; dummy gates take their end region's net."""
     info = tech.DEVICES[dev]
     n = len(fingers)
-    if len(regions) != n + 1:
-        raise ValueError("a row needs one region more than fingers")
-
-    # diffusion, implant and fingers
     pitch = l + INNER_REGION
     gate_x = [END_REGION + k * pitch for k in range(n)]
     width = gate_x[-1] + l + END_REGION
@@ -112,93 +128,108 @@ def draw_row(drawing, dev, w, l, regions, fingers, top_buses, bottom_buses, dumm
             lx = tech.snap((x1 + x2 - R["licon.1"]) / 2)
         placed_regions.append(Region(net, side, x1, x2, lx + R["licon.1"] // 2))
 
-    tie_side = {"down": "bottom", "up": "top"}
     placed_fingers = []
     for k, (net, side) in enumerate(fingers):
         dummy = k < dummies or k >= n - dummies
         if dummy:
             end = regions[0] if k < dummies else regions[-1]
-            net, side = end[0], tie_side[end[1]]
+            net, side = end[0], TIE_SIDE[end[1]]
         placed_fingers.append(Finger(net, side, gate_x[k], gate_x[k] + l, dummy))
+    return Row(dev, w, l, placed_regions, placed_fingers, (0, 0, width, w))
 
-    row = Row(dev, w, l, placed_regions, placed_fingers, (0, 0, width, w))
 
-    # region contacts
+def _contact_regions(drawing, row):
+    """A licon column, li strip and mcons on every region; returns each region's mcon span, by id."""
     half_licon = R["licon.1"] // 2
     mcon_span = {}
-    for region in placed_regions:
-        ly1, ly2 = _licon_column(drawing, region.cx - half_licon, w)
+    for region in row.regions:
+        ly1, ly2 = _licon_column(drawing, region.cx - half_licon, row.w)
         li = drawing.box("li", region.cx - half_licon, ly1 - R["li.5"], region.cx + half_licon, ly2 + R["li.5"])
         cuts = cut_array(drawing, "mcon", li, end_enclosure=0)
         mcon_span[id(region)] = (min(c[1] for c in cuts), max(c[3] for c in cuts))
+    return mcon_span
 
-    # straps: one per active gate net and side, and one piece per dummy end
-    top_y = (w + STRAP_GAP, w + STRAP_GAP + STRAP_HEIGHT)
-    bottom_y = (-STRAP_GAP - STRAP_HEIGHT, -STRAP_GAP)
+
+def _straps(row, dummies, top_y, bottom_y):
+    """One strap per active gate net and side, and one piece per dummy end: (net, side, ys, members, contacts)."""
+    fingers, regions = row.fingers, row.regions
+    n = len(fingers)
     straps = []
     for side, ys in (("top", top_y), ("bottom", bottom_y)):
-        nets = sorted({f.net for f in placed_fingers if f.side == side and not f.dummy})
+        nets = sorted({f.net for f in fingers if f.side == side and not f.dummy})
         for net in nets:
-            members = [f for f in placed_fingers if f.side == side and not f.dummy and f.net == net]
+            members = [f for f in fingers if f.side == side and not f.dummy and f.net == net]
             contacts = [tech.snap((f.x1 + f.x2) / 2) for f in members]
             straps.append((net, side, ys, members, contacts))
     if dummies:
-        left = placed_fingers[:dummies]
-        right = placed_fingers[-dummies:]
+        left = fingers[:dummies]
+        right = fingers[-dummies:]
         for members, end, ends in ((left, regions[0], range(dummies)), (right, regions[-1], range(n - dummies + 1, n + 1))):
-            side = tie_side[end[1]]
-            straps.append((end[0], side, top_y if side == "top" else bottom_y, members,
-                           [placed_regions[k].cx for k in ends]))
+            side = TIE_SIDE[end.side]
+            straps.append((end.net, side, top_y if side == "top" else bottom_y, members,
+                           [regions[k].cx for k in ends]))
+    return straps
 
-    stubs = []
-    for net, side, (sy1, sy2), members, contacts in straps:
-        for f in members:
-            if side == "top":
-                drawing.box("poly", f.x1, -R["poly.8"], f.x2, sy2)
-            else:
-                drawing.box("poly", f.x1, sy1, f.x2, w + R["poly.8"])
-        px1 = min(min(c - half_licon - R["licon.8"] for c in contacts), min(f.x1 for f in members))
-        px2 = max(max(c + half_licon + R["licon.8"] for c in contacts), max(f.x2 for f in members))
-        drawing.box("poly", px1, sy1, px2, sy2)
-        ly1 = sy1 + R["licon.8a"]
-        ly2 = ly1 + R["licon.1"]
-        for c in contacts:
-            drawing.box("licon", c - half_licon, ly1, c + half_licon, ly2)
-        drawing.box("npc", min(contacts) - half_licon - R["licon.15"], ly1 - R["licon.15"],
-                    max(contacts) + half_licon + R["licon.15"], ly2 + R["licon.15"])
-        lx1 = min(contacts) - half_licon - R["li.5"]
-        lx2 = max(contacts) + half_licon + R["li.5"]
-        through = "up" if side == "top" else "down"
-        crossing = [r for r in placed_regions if r.net == net and r.side == through and lx1 <= r.cx <= lx2]
-        if not crossing:
-            free = [r for r in placed_regions if r.side != through and lx1 <= r.cx <= lx2]
-            if not free:
-                raise ValueError(f"no place for the {net} gate connection")
-            middle = (lx1 + lx2) / 2
-            crossing = [min(free, key=lambda r: (abs(r.cx - middle), r.cx))]
-            stubs.append((net, side, crossing[0].cx, (ly1, ly2)))
-        drawing.box("li", min(lx1, min(r.cx for r in crossing) - half_licon), ly1,
-                    max(lx2, max(r.cx for r in crossing) + half_licon), ly2)
-        for r in crossing:
-            drawing.box("mcon", r.cx - half_licon, ly1, r.cx + half_licon, ly2)
 
-    # buses
+def _draw_strap(drawing, row, net, side, ys, members, contacts):
+    """Poly of the strap and its fingers, licons and li; the strap joins its net where a met1 strip of the net
+    crosses it, or else returns a stub (net, side, x, li's y range) to its own bus."""
+    half_licon = R["licon.1"] // 2
+    sy1, sy2 = ys
+    for f in members:
+        if side == "top":
+            drawing.box("poly", f.x1, -R["poly.8"], f.x2, sy2)
+        else:
+            drawing.box("poly", f.x1, sy1, f.x2, row.w + R["poly.8"])
+    px1 = min(min(c - half_licon - R["licon.8"] for c in contacts), min(f.x1 for f in members))
+    px2 = max(max(c + half_licon + R["licon.8"] for c in contacts), max(f.x2 for f in members))
+    drawing.box("poly", px1, sy1, px2, sy2)
+    ly1 = sy1 + R["licon.8a"]
+    ly2 = ly1 + R["licon.1"]
+    for c in contacts:
+        drawing.box("licon", c - half_licon, ly1, c + half_licon, ly2)
+    drawing.box("npc", min(contacts) - half_licon - R["licon.15"], ly1 - R["licon.15"],
+                max(contacts) + half_licon + R["licon.15"], ly2 + R["licon.15"])
+    lx1 = min(contacts) - half_licon - R["li.5"]
+    lx2 = max(contacts) + half_licon + R["li.5"]
+    through = "up" if side == "top" else "down"
+    crossing = [r for r in row.regions if r.net == net and r.side == through and lx1 <= r.cx <= lx2]
+    stub = None
+    if not crossing:
+        free = [r for r in row.regions if r.side != through and lx1 <= r.cx <= lx2]
+        if not free:
+            raise ValueError(f"no place for the {net} gate connection")
+        middle = (lx1 + lx2) / 2
+        crossing = [min(free, key=lambda r: (abs(r.cx - middle), r.cx))]
+        stub = (net, side, crossing[0].cx, (ly1, ly2))
+    drawing.box("li", min(lx1, min(r.cx for r in crossing) - half_licon), ly1,
+                max(lx2, max(r.cx for r in crossing) + half_licon), ly2)
+    for r in crossing:
+        drawing.box("mcon", r.cx - half_licon, ly1, r.cx + half_licon, ly2)
+    return stub
+
+
+def _draw_buses(drawing, row, top_buses, bottom_buses, top_y, bottom_y):
+    """met2 buses above the top straps and below the bottom straps, in the order given."""
     strip_half = STRIP_WIDTH // 2
-    bx1 = min(r.cx for r in placed_regions) - strip_half - 200
-    bx2 = max(r.cx for r in placed_regions) + strip_half + 200
-    y = top_y[1] + BUS_GAP
+    bx1 = min(r.cx for r in row.regions) - strip_half - 200
+    bx2 = max(r.cx for r in row.regions) + strip_half + 200
+    y = top_y[1] + tech.BUS_GAP
     for net in top_buses:
-        row.buses[net] = drawing.box("met2", bx1, y, bx2, y + BUS_HEIGHT)
-        y += BUS_HEIGHT + BUS_GAP
-    y = bottom_y[0] - BUS_GAP
+        row.buses[net] = drawing.box("met2", bx1, y, bx2, y + tech.BUS_HEIGHT)
+        y += tech.BUS_HEIGHT + tech.BUS_GAP
+    y = bottom_y[0] - tech.BUS_GAP
     for net in bottom_buses:
-        row.buses[net] = drawing.box("met2", bx1, y - BUS_HEIGHT, bx2, y)
-        y -= BUS_HEIGHT + BUS_GAP
+        row.buses[net] = drawing.box("met2", bx1, y - tech.BUS_HEIGHT, bx2, y)
+        y -= tech.BUS_HEIGHT + tech.BUS_GAP
     row.bus_order = list(top_buses) + list(bottom_buses)
 
-    # met1 strips and stubs down to their buses
+
+def _draw_strips(drawing, row, mcon_span, stubs):
+    """met1 strips from every region, and the gate stubs, to their buses, with a via on each bus."""
+    strip_half = STRIP_WIDTH // 2
     end = R["m1.5"]
-    for region in placed_regions:
+    for region in row.regions:
         low, high = mcon_span[id(region)]
         bus = row.buses.get(region.net)
         if bus is None:
@@ -215,7 +246,6 @@ def draw_row(drawing, dev, w, l, regions, fingers, top_buses, bottom_buses, dumm
         else:
             drawing.box("met1", cx - strip_half, bus[1], cx + strip_half, ly2 + end)
         _via_on_bus(drawing, cx, bus)
-    return row
 
 
 def _via_on_bus(drawing, cx, bus):
@@ -229,9 +259,4 @@ def _via_on_bus(drawing, cx, bus):
 def spice_device(name, drain, gate, source, bulk, dev, w, l, fingers):
     model = tech.DEVICES[dev]["model"]
     return (f"X{name} {drain} {gate} {source} {bulk} {model} "
-            f"L={_um(l)} W={_um(w * fingers)} nf={fingers}\n")
-
-
-def _um(nm):
-    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return text
+            f"L={um_text(l)} W={um_text(w * fingers)} nf={fingers}\n")

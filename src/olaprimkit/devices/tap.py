@@ -1,4 +1,4 @@
-"""Tap rows and closed guard rings, with li and met1 over the whole tap."""
+"""Closed guard rings, with li and met1 over the whole tap."""
 
 from .. import tech
 
@@ -9,25 +9,6 @@ KINDS = {
     "ptap": {"implant": "psdm", "well": False},
     "ntap": {"implant": "nsdm", "well": True},
 }
-
-
-def tap_row(drawing, kind, box):
-    """A straight tap strip over the box, contacted along its length on li and met1."""
-    implant = KINDS[kind]["implant"]
-    x1, y1, x2, y2 = box
-    drawing.box("tap", *box)
-    drawing.box(implant, x1 - R["nsd.5a"], y1 - R["nsd.5a"], x2 + R["nsd.5a"], y2 + R["nsd.5a"])
-    drawing.box("li", *box)
-    drawing.box("met1", *box)
-    _contacts(drawing, box)
-    if KINDS[kind]["well"]:
-        grow = R["difftap.10"]
-        drawing.box("nwell", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-
-
-def _contacts(drawing, box):
-    _line_of_cuts(drawing, "licon", box, R["licon.1"], R["licon.2"], R["licon.7"])
-    _line_of_cuts(drawing, "mcon", box, R["ct.1"], R["ct.2"], R["m1.5"])
 
 
 def _line_of_cuts(drawing, cut, box, size, space, enclosure):

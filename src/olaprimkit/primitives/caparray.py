@@ -2,7 +2,7 @@
 
 import math
 
-from .. import tech
+from .. import params, tech
 from ..cell import Drawing, Pin, finish
 from ..devices import mim
 from .frame import subckt
@@ -33,16 +33,15 @@ def caparray(dev="cap_mim_m3_1", units=6, w=None, l=None, name="caparray", comma
     grid, each with its top plate tied to BOT on its outer side, and the TOP buses run in the gaps between the
     ring and the grid.  Dummies are listed in the netlist, and LVS drops them as shorted devices.
     """
-    if dev not in mim.MODELS:
-        raise ValueError(f"unknown device {dev}")
-    if units != int(units) or not 1 <= units <= UNITS_MAX:
-        raise ValueError(f"units {units} is not an integer from 1 to {UNITS_MAX}")
-    units = int(units)
+    dev = params.choice("dev", dev, sorted(mim.MODELS), "device")
+    units = params.integer("units", units, 1, UNITS_MAX)
+    if w is not None:
+        w = params.length("w", w, mim.SIDE_MIN, mim.SIDE_MAX)
+    if l is not None:
+        l = params.length("l", l, mim.SIDE_MIN, mim.SIDE_MAX)
+    name = params.cell_name(name)
     w_nm = mim.DEFAULT_SIDE if w is None else tech.snap(w * 1000)
     l_nm = mim.DEFAULT_SIDE if l is None else tech.snap(l * 1000)
-    for size in (w_nm, l_nm):
-        if not mim.SIDE_MIN <= size <= mim.SIDE_MAX:
-            raise ValueError(f"unit side {size / 1000:g} um is outside {mim.SIDE_MIN / 1000:g} to {mim.SIDE_MAX / 1000:g} um")
 
     rows, columns = grid_for(units)
     ring = 1 if units >= RING_FROM else 0

@@ -1,9 +1,10 @@
 """Current mirror: a reference and 1..n outputs of equal units in one row."""
 
-from .. import tech
+from .. import params, tech
 from ..cell import Drawing, finish
-from ..devices.mos import draw_row, spice_device
-from .frame import enclose, subckt
+from ..devices.mos import MOS_DEVICES, draw_row, spice_device
+from ..params import ParameterError
+from .frame import check_tap_reach, enclose, subckt
 
 
 def unit_order(ratio):
@@ -31,8 +32,27 @@ def port_names(ratio):
 
 def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=(1, 1), dummies=1, fingers=2, guard=None,
            name="mirror", command="olaprim mirror"):
-    """Build the mirror cell; sizes in um, fingers per unit (even)."""
-    guard = guard or tech.DEVICES[dev]["guard"]
+    """Build the mirror cell; sizes in um, fingers per unit (even).
+
+    Every parameter is checked before anything is drawn, and a cell whose row lies beyond the tap reach of its
+    ring is refused; a refusal is a ParameterError naming the parameter.
+    """
+    dev = params.choice("dev", dev, MOS_DEVICES, "device")
+    info = tech.DEVICES[dev]
+    w = params.length("w", w, info["w_min"], tech.W_MAX)
+    l = params.length("l", l, info["l_min"], tech.L_MAX)
+    ratio = params.ratio(ratio)
+    dummies = params.integer("dummies", dummies, 0, params.DUMMIES_MAX)
+    fingers = params.integer("fingers", fingers, 2, tech.FINGERS_MAX)
+    if fingers % 2:
+        raise ParameterError("fingers", f"{fingers} fingers a unit is odd; give an even number from 2 to "
+                                        f"{tech.FINGERS_MAX}")
+    if sum(ratio) * fingers > tech.FINGERS_MAX:
+        ratio_text = ":".join(str(term) for term in ratio)
+        raise ParameterError("ratio", f"{ratio_text} with {fingers} fingers a unit is {sum(ratio) * fingers} "
+                                      f"fingers; at most {tech.FINGERS_MAX}")
+    guard = params.guard(dev, guard)
+    name = params.cell_name(name)
     w_nm, l_nm = round(w * 1000), round(l * 1000)
     drains = port_names(ratio)
     order = unit_order(list(ratio))
@@ -61,4 +81,6 @@ def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=(1, 1), dummies=1, fingers=2, gu
     ports = drains + ["S", "B"]
     spice = subckt(name, ports, lines, command)
     ordered = sorted(pins, key=lambda p: ports.index(p.name))
-    return finish(drawing, spice, ordered)
+    cell = finish(drawing, spice, ordered)
+    check_tap_reach(cell)
+    return cell

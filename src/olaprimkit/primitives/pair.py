@@ -1,11 +1,15 @@
 """Differential pair: devices A and B of equal fingers in one row, common source."""
 
-from .. import tech
+from .. import params, tech
 from ..cell import Drawing, finish
-from ..devices.mos import draw_row, spice_device
-from .frame import enclose, subckt
+from ..devices.mos import MOS_DEVICES, draw_row, spice_device
+from ..params import ParameterError
+from .frame import check_tap_reach, enclose, subckt
 
 STYLES = ("common-centroid", "interdigitated")
+FINGERS_MAX = tech.FINGERS_MAX // 2
+# with one or two fingers a device, an interdigitated row has no source column inside a gate strap's span
+INTERDIGITATED_MIN = 3
 
 
 def groups_for(style, fingers):
@@ -69,8 +73,27 @@ def row_layout(style, fingers):
 
 def pair(dev="pfet_01v8", style="common-centroid", w=5.0, l=0.5, fingers=8, dummies=1, guard=None,
          name="pair", command="olaprim pair"):
-    """Build the pair cell; sizes in um, fingers per device."""
-    guard = guard or tech.DEVICES[dev]["guard"]
+    """Build the pair cell; sizes in um, fingers per device.
+
+    Every parameter is checked before anything is drawn, and a cell whose row lies beyond the tap reach of its
+    ring is refused; a refusal is a ParameterError naming the parameter.
+    """
+    dev = params.choice("dev", dev, MOS_DEVICES, "device")
+    info = tech.DEVICES[dev]
+    style = params.choice("style", style, STYLES, "style")
+    w = params.length("w", w, info["w_min"], tech.W_MAX)
+    l = params.length("l", l, info["l_min"], tech.L_MAX)
+    fingers = params.integer("fingers", fingers, 1, FINGERS_MAX)
+    if style == "common-centroid" and fingers % 2:
+        raise ParameterError("fingers", f"common-centroid needs an even count a device; {fingers} is odd "
+                                        f"(allowed 2 to {FINGERS_MAX}, even)")
+    if style == "interdigitated" and fingers < INTERDIGITATED_MIN:
+        raise ParameterError("fingers", f"an interdigitated pair needs {INTERDIGITATED_MIN} or more fingers a "
+                                        f"device; {fingers} leaves no column for its gate connections "
+                                        f"(allowed {INTERDIGITATED_MIN} to {FINGERS_MAX})")
+    dummies = params.integer("dummies", dummies, 0, params.DUMMIES_MAX)
+    guard = params.guard(dev, guard)
+    name = params.cell_name(name)
     w_nm, l_nm = round(w * 1000), round(l * 1000)
     regions, gates = row_layout(style, fingers)
     left, right = regions[0], regions[-1]
@@ -96,4 +119,6 @@ def pair(dev="pfet_01v8", style="common-centroid", w=5.0, l=0.5, fingers=8, dumm
     ports = ["GA", "GB", "DA", "DB", "S", "B"]
     spice = subckt(name, ports, lines, command)
     ordered = sorted(pins, key=lambda p: ports.index(p.name))
-    return finish(drawing, spice, ordered)
+    cell = finish(drawing, spice, ordered)
+    check_tap_reach(cell)
+    return cell

@@ -1,15 +1,15 @@
 """Resistor array: strings of res_xhigh_po segments in one row, with dummies at both ends."""
 
-from .. import tech
+from .. import params, tech
 from ..cell import Drawing, Pin, finish
 from ..devices import res
 from ..devices.tap import guard_ring
 from ..devices.via import cut_array
+from ..params import ParameterError
+from ..units import um_text
 from .frame import RING_CLEARANCE, subckt
 
 SEGMENT_GAP = 600
-BUS_GAP = 300
-BUS_HEIGHT = 400
 # default body length: 9.675 kOhm a segment, so that 8 segments in 2 strings give 19.35 kOhm at tt
 DEFAULT_L = 6.52
 DEFAULT_W = 1.41
@@ -17,7 +17,24 @@ DEFAULT_W = 1.41
 
 def resarray(dev="res_xhigh_po", segments=8, dummies=2, strings=1, w=DEFAULT_W, l=DEFAULT_L,
              name="resarray", command="olaprim resarray"):
-    """Build the array; sizes in um."""
+    """Build the array; sizes in um.
+
+    Every parameter is checked before anything is drawn; a refusal is a ParameterError naming the parameter.
+    """
+    dev = params.choice("dev", dev, ["res_xhigh_po"], "device")
+    segments = params.integer("segments", segments, 1, tech.FINGERS_MAX)
+    dummies = params.integer("dummies", dummies, 0, params.DUMMIES_MAX)
+    strings = params.integer("strings", strings, 1, segments)
+    if segments % strings:
+        raise ParameterError("strings", f"{strings} strings do not divide {segments} segments; give a divisor of "
+                                        f"{segments}")
+    widths = ", ".join(f"{width:g}" for width in tech.RES_WIDTHS)
+    if not params.is_number(w):
+        raise ParameterError("w", f"{params.shown(w)} is not a number; allowed widths are {widths} um")
+    if not any(abs(w - allowed) < 1e-9 for allowed in tech.RES_WIDTHS):
+        raise ParameterError("w", f"{w:g} um is not a width of the kit's res_xhigh_po; allowed: {widths} um")
+    l = params.length("l", l, round(tech.RES_L_MIN * 1000), round(tech.RES_L_MAX * 1000))
+    name = params.cell_name(name)
     w_nm, l_nm = round(w * 1000), round(l * 1000)
     per_string = segments // strings
     pitch = w_nm + SEGMENT_GAP
@@ -45,11 +62,11 @@ def resarray(dev="res_xhigh_po", segments=8, dummies=2, strings=1, w=DEFAULT_W, 
             nets.append((previous, following) if index % 2 == 0 else (following, previous))
             number = string * per_string + index + 1
             lines.append(f"XR{number} {previous} {following} SUB {tech.DEVICES[dev]['model']} "
-                         f"W={_um(w_nm)} L={_um(l_nm)}\n")
+                         f"W={um_text(w_nm)} L={um_text(l_nm)}\n")
             previous = following
     nets = [("SUB", "SUB")] * dummies + nets + [("SUB", "SUB")] * dummies
     for k in range(2 * dummies):
-        lines.append(f"XDUM{k + 1} SUB SUB SUB {tech.DEVICES[dev]['model']} W={_um(w_nm)} L={_um(l_nm)}\n")
+        lines.append(f"XDUM{k + 1} SUB SUB SUB {tech.DEVICES[dev]['model']} W={um_text(w_nm)} L={um_text(l_nm)}\n")
 
     # links between neighbouring heads of one internal net, on met1
     for side in (0, 1):
@@ -64,14 +81,14 @@ def resarray(dev="res_xhigh_po", segments=8, dummies=2, strings=1, w=DEFAULT_W, 
     top_nets = sorted({n[1] for n in nets if n[1] in ("A", "B")})
     x1, y1, x2, y2 = drawing.bbox()
     buses = {}
-    y = poly[1] - BUS_GAP
+    y = poly[1] - tech.BUS_GAP
     for net in bottom_nets:
-        buses[net] = (0, y - BUS_HEIGHT, y)
-        y -= BUS_HEIGHT + BUS_GAP
-    y = poly[3] + BUS_GAP
+        buses[net] = (0, y - tech.BUS_HEIGHT, y)
+        y -= tech.BUS_HEIGHT + tech.BUS_GAP
+    y = poly[3] + tech.BUS_GAP
     for net in top_nets:
-        buses[net] = (1, y, y + BUS_HEIGHT)
-        y += BUS_HEIGHT + BUS_GAP
+        buses[net] = (1, y, y + tech.BUS_HEIGHT)
+        y += tech.BUS_HEIGHT + tech.BUS_GAP
     for k in range(total):
         for side in (0, 1):
             net = nets[k][side]
@@ -108,7 +125,3 @@ def resarray(dev="res_xhigh_po", segments=8, dummies=2, strings=1, w=DEFAULT_W, 
 def nominal(segments, strings, w, l):
     """Resistance between A and B at tt from the kit's model (Ohm)."""
     return res.resistance(w, l) * (segments // strings) / strings
-
-
-def _um(nm):
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")

@@ -1,6 +1,6 @@
 # olaprimkit
 
-olaprimkit is a kit of SKY130 analog layout primitives (current mirrors and differential pairs so far), drawn with `klayout.db` on the kit's own device generators, and a low-noise shunt-feedback transimpedance amplifier (TIA) built from them. Every generator call returns the layout, a SPICE subcircuit and the pin list from one description of the cell, so LVS holds layout and netlist to each other. Only the sky130A models and rule decks under `$PDK_ROOT` are used; the sky130A KLayout PCell library is not needed.
+olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differential pairs, res_xhigh_po resistor arrays and cap_mim_m3_1 capacitor arrays), drawn with `klayout.db` on the kit's own devices and rules, and a low-noise shunt-feedback transimpedance amplifier (TIA) built from them. Every generator call returns the layout, a SPICE subcircuit and the pin list from one description of the cell, so LVS holds layout and netlist to each other. Only the sky130A models and rule decks under `$PDK_ROOT` are used; the sky130A KLayout PCell library is not needed.
 
 ## Tools
 
@@ -42,7 +42,7 @@ The examples `olaprim resarray --dev res_xhigh_po --segments 8 --dummies 2` (one
 | `olaprim resarray --dev res_xhigh_po --segments N --dummies K [--strings S] [--w W] [--l L] -o F.gds` | `olaprimkit.resarray()` | A, B, SUB |
 | `olaprim caparray --dev cap_mim_m3_1 --units N [--w W] [--l L] -o F.gds` | `olaprimkit.caparray()` | TOP, BOT |
 
-Each command writes `F.gds`, `F.spice` (one `.subckt` named after the GDS top cell, which is the file's stem) and `F.pins` (one pin a line: name, layer, box in um). The API calls take the same parameters in um and return a `Cell` with `layout`, `top`, `spice` and `pins`, and `Cell.write("F.gds")` writes the three files.
+Each command writes `F.gds`, `F.spice` (one `.subckt` named after the GDS top cell, which is the file's stem) and `F.pins` (one pin a line: name, layer, box in um). The API calls take the same parameters, with lengths as numbers in um, a ratio as a tuple such as `(1, 4)` and the cell's name as `name`. They have the command's defaults and return a `Cell` with `layout`, `top`, `spice` and `pins`, and `Cell.write("F.gds")` writes the three files.
 
 | Option | Default | Allowed |
 |---|---|---|
@@ -50,7 +50,7 @@ Each command writes `F.gds`, `F.spice` (one `.subckt` named after the GDS top ce
 | `--w` | 2 (mirror), 5 (pair) | width of one finger, 0.42 to 100 um on the 5 nm grid |
 | `--l` | 1 (mirror), 0.5 (pair) | 0.15 to 20 um on the 5 nm grid |
 | `--ratio` | 1:1 | two or more terms, each 1 to 64; the first is the diode-connected reference |
-| `--fingers` | 2 a unit (mirror), 8 a device (pair) | mirror: even, 2 to 200 a unit; pair: 1 to 100 a device, even for common-centroid |
+| `--fingers` | 2 a unit (mirror), 8 a device (pair) | mirror: even, 2 to 200 a unit; pair: 1 to 100 a device, even for common-centroid and at least 3 for interdigitated |
 | `--dummies` | 1 | 0 to 8 dummy fingers at each end of the row |
 | `--guard` | ptap for nfet_01v8, ntap for pfet_01v8 | only the type that suits the device |
 
@@ -60,9 +60,27 @@ A mirror unit is `--fingers` fingers that share their drains. The reference is o
 
 Every cell is one diffusion row in a closed guard ring whose tap, li and met1 each form one polygon with a hole; a pfet cell sits in one n-well with its ntap ring. Sources and drains are taken on met1 strips to horizontal met2 buses that run out to the ring's outer edge, where they are labelled. The gates of each device are joined by a poly strap with li over its contacts. B is labelled on the ring's met1.
 
-A resistor array is one row of N straight res_xhigh_po segments between K dummy segments at each end, in a ptap ring that is the substrate terminal SUB. The segments form S parallel strings of N/S segments in series, linked head to head on met1, and A and B are met2 buses. Dummies have both heads tied to the ring. `--w` is one of the kit's widths (0.35, 0.69, 1.41, 2.85, 5.73 um, default 1.41) and `--l` is the body length, 0.55 to 100 um. The default 6.52 um gives 9.675 kOhm a segment at tt (sheet 2000 Ohm/sq on the model's effective length and width, and two heads of 188.2 Ohm um / (weff + 1.41 um)), so that `--segments 8 --strings 2` is R2 = 19.35 kOhm.
+A resistor array is one row of N straight res_xhigh_po segments between K dummy segments at each end, in a ptap ring that is the substrate terminal SUB. The segments form S parallel strings of N/S segments in series, linked head to head on met1, and A and B are met2 buses. Dummies have both heads tied to the ring. The default body length of 6.52 um gives 9.675 kOhm a segment at tt (sheet 2000 Ohm/sq on the model's effective length and width, and two heads of 188.2 Ohm um / (weff + 1.41 um)), so that `--segments 8 --strings 2` is R2 = 19.35 kOhm.
 
-Bad input is refused before anything is written, with one line that names the option and its allowed range, and exit status 2: an unknown device, a size outside the table, a ratio such as 1:0, an odd finger count for a common-centroid pair, a guard ring that does not suit the device, an unparsable number, an output folder that does not exist, and a row whose middle lies beyond the 15 um latch-up reach of its ring (rule LU.2).
+| Resistor array option | Default | Allowed |
+|---|---|---|
+| `--dev` | res_xhigh_po | res_xhigh_po |
+| `--segments` | 8 | 1 to 200 |
+| `--dummies` | 2 | 0 to 8 dummy segments at each end of the row |
+| `--strings` | 1 | a divisor of `--segments` |
+| `--w` | 1.41 | one of the kit's widths, 0.35, 0.69, 1.41, 2.85 or 5.73 um |
+| `--l` | 6.52 | body length of a segment, 0.55 to 100 um on the 5 nm grid |
+
+A capacitor array places N equal cap_mim_m3_1 units in a grid as near square as the count allows (6 units are 2 rows of 3). The units share one met3 plate, which is BOT. Their met4 top plates are bridged to each other and, at both ends of every row, to a vertical met4 TOP bus. From 8 units on, a ring of dummy units surrounds the grid, each with its top plate tied to BOT, and the dummies are listed in the netlist.
+
+| Capacitor array option | Default | Allowed |
+|---|---|---|
+| `--dev` | cap_mim_m3_1 | cap_mim_m3_1 |
+| `--units` | 6 | 1 to 100 |
+| `--w` | 8.615, the square unit of 155 fF | unit width, 2 to 30 um on the 5 nm grid |
+| `--l` | 8.615 | unit length, 2 to 30 um on the 5 nm grid |
+
+Bad input is refused before anything is written. The command prints one line that names the option and its allowed range and exits with status 2, and the API raises `olaprimkit.params.ParameterError`, a `ValueError` whose message starts with the parameter's name. Both refuse an unknown device, a size outside the tables, a ratio such as 1:0, an odd finger count for a common-centroid pair, fewer than 3 fingers a device for an interdigitated pair (its gate straps would have no free column for their connection), a guard ring that does not suit the device, a value that is not a number of the right kind, a cell name that is not a letter followed by letters, digits or _, and a row whose middle lies more than 14 um from the outer edge of its ring (the 15 um latch-up reach of rule LU.2 less a 1 um margin). The command also refuses an empty ratio term (`1:4:`) and an output folder that does not exist.
 
 ## Checking a cell
 
@@ -70,7 +88,7 @@ Bad input is refused before anything is written, with one line that names the op
 
 ## Sizing
 
-`olaprim size tia --c0 C0 --r2 R2 --f1 F1 [--fp1 FP1] [--delta D] [--r1 R1]` sizes the TIA by equations (1) and (4) to (8) of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", and `olaprimkit.sizing.size_tia()` returns the same figures. F1 is the unity-gain frequency of A1 and FP1 its second pole. Without `--fp1` the pole is assumed at 8 f_co, the Eq. (7) limit, and the output says so; below that limit Eq. (8) applies and Cfb R2 = 8 / w_p1. D is the settling band, as a fraction or a percentage (default 0.1%). With `--r1` the figures of the ordinary amplifier without Cfb are printed too.
+`olaprim size tia --c0 C0 --r2 R2 --f1 F1 [--fp1 FP1] [--delta D] [--r1 R1]` sizes the TIA by equations (1) and (4) to (8) of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", and `olaprimkit.sizing.size_tia()` returns the same figures. F1 is the unity-gain frequency of A1 and FP1 its second pole. Without `--fp1` the pole is assumed at 8 f_co, the Eq. (7) limit, and the output says so; below that limit Eq. (8) applies and Cfb R2 = 8 / w_p1. D is the settling band, as a fraction or a percentage (default 0.1%). With `--r1` the figures of the ordinary amplifier without Cfb are printed too. When C0 lies outside the allowed range that the table prints, one more line says so and names the bound that it breaks. Without `--fp1`, C0 lies exactly on the lower bound.
 
 | Figure | From |
 |---|---|
@@ -88,7 +106,7 @@ For the specification's C0 = 10 pF and R2 = 20 kOhm with f1 = 400 MHz the comman
 
 | Folder | Contents |
 |---|---|
-| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `units.py`, `sizing.py`, `check.py`, `tempco.py` (the own libs.tech/ngspice runs), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
+| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tempco.py` (the own libs.tech/ngspice runs), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
 | `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `benches/`, and `study/` (the schematic study of the local loop and headroom, which a test runs, and the crossings, run once outside CI) |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
 | `tests/cases/` | tests and the inputs the project writes itself |

@@ -19,3 +19,21 @@ Each finding of the design review of the architecture is listed with the test or
 | S4, P3, P4. The follower's sink in triode, and headroom read by device names | sink resized; no bench reads a device; `gain_drop` row and the schematic study's 50 mV test | covered on the schematic |
 | P2. The start-up figure passed a dead reference | `startup` bench and row, start-up device in the core, planted fault `startup_removed` caught by the startup row in signoff's run; `tests/cases/test_bench_figures.py` holds the figure against stand-ins | covered on the schematic; `tia:spec:startup` stands until the layout exists |
 | P5. The reference resistor's noise was invisible | the own plain-resistor run, held to 2.5 pA/rtHz; the reference source's gate is filtered from the core | covered by `make tia-tempco` |
+
+## Package review
+
+A later review used the package as a new user would and ran a mutation draw over `src/olaprimkit/` with the test suite as the judge. Its findings and the tests that now cover them:
+
+| Finding | Covered by |
+|---|---|
+| U1. The API drew cells that the command refused | the checks sit beside each generator (`src/olaprimkit/params.py`) and every refusal case of `tests/cases/test_refusals.py`, `test_resarray.py` and `test_caparray.py` runs through the API as well as the command; the command's defaults are read from the generators (`tests/cases/test_outputs.py::test_command_defaults_are_the_generators`) |
+| U2. The sign of T0 was untested | `tests/cases/test_size_cli.py::test_t0_is_printed_positive` and `test_sizing.py::test_t0_of_the_paper_example` (150 ns) |
+| U3. A failing worker of the libs.tech run crashed the run | `tests/cases/test_tempco.py::test_a_failing_worker_reports_its_corner`, for a simulation error and for a simulator that cannot be started |
+| U4. The LU.2 limit could move by 1 nm, and its message said 15 um | `tests/cases/test_refusals.py`: a row exactly 14 um from its ring is drawn and one 1 nm further is refused, on either axis; the message names 14 um |
+| U5. The grid tolerance of a length was untested | `tests/cases/test_refusals.py`: half the tolerance past the minimum, the maximum and a grid point is taken, twice the tolerance is refused |
+| U6. A second pole of 0.5 Hz could be refused | `tests/cases/test_sizing.py::test_second_pole_of_half_a_hertz_is_taken`, which also holds the -3 dB bandwidth to f_co there (it printed 0 MHz before) |
+| U7. `tap_row` had no caller | removed |
+| U8. The content of the libs.tech run's corner library was untested | `tests/cases/test_tempco.py::test_corner_library_holds_the_corner_and_nothing_else`, at each process |
+| U9. A C0 outside the printed range went unsaid | `tests/cases/test_size_cli.py`: C0 on the lower bound, just past it and just inside it, and just past and just inside the upper bound |
+| U10. An empty ratio term was called out of range | `tests/cases/test_refusals.py::test_empty_ratio_term_is_named` |
+| U11. An interdigitated pair of one or two fingers a device stopped `olaprim pair` with a traceback (found by a sweep of generator calls while this table was written) | refused as bad input, with the cases in `tests/cases/test_refusals.py` and three fingers accepted |

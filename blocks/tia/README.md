@@ -72,7 +72,7 @@ On the schematic of commit 8299186 the first run met every row. Its worst figure
 
 ## Crossings
 
-`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, and `study/crossings.md` records the run. On the schematic of commit 8299186 every binding row was met at all of them. The crossing sf_m40_rchigh once stopped the operating point of the first schematic, so the benches start from a nodeset of every bias, reference and amplifier node and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner.
+`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, and `study/crossings.md` records the run. On the schematic of commit 8299186 every binding row was met at all of them. The crossing sf_m40_rchigh once stopped the operating point of the first schematic, so the benches start from a nodeset of every bias, reference and amplifier node and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner. The nodeset is one file, `benches/nodeset.spice`, which the benches include as `$ROOT/blocks/tia/benches/nodeset.spice`. signoff reads `$ROOT` as the project's root, and the own runs of `make tia-tempco` write the root in its place.
 
 ## DC budget
 
