@@ -133,7 +133,7 @@ def bandwidth_3db(w_co, w_p):
 
 
 # C0 within this fraction of a bound of its allowed range counts as on it; without --fp1, C0 lies exactly on
-# the lower bound, which rounding would otherwise put a part in 1e16 outside
+# the lower bound, where rounding can put it a few parts in 1e16 outside
 BOUND_TOLERANCE = 1e-9
 
 

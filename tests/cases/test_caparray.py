@@ -4,7 +4,6 @@ import pytest
 from olaprimkit import tech
 from olaprimkit.devices import mim
 from olaprimkit.primitives.caparray import caparray
-from test_refusals import api_call, refused_by_api
 
 
 def devices_of(spice):
@@ -63,43 +62,3 @@ def test_default_array_is_close_to_0p93_pf():
         perimeter_um += polygon.perimeter() * tech.DBU_UM
     total_ff = tech.MIM_RULES["camimc"] * area_um2 + tech.MIM_RULES["cpmimc"] * perimeter_um
     assert total_ff == pytest.approx(930, rel=0.03)
-
-
-CFB = ["caparray", "--dev", "cap_mim_m3_1", "--units", "6"]
-
-
-REFUSED = [
-    ("nokit", ["caparray", "--dev", "nokit", "--units", "6"], "--dev"),
-    ("units 0", ["caparray", "--dev", "cap_mim_m3_1", "--units", "0"], "--units"),
-    ("units 101", ["caparray", "--dev", "cap_mim_m3_1", "--units", "101"], "--units"),
-    ("W below minimum", CFB + ["--w", "1.995"], "--w"),
-    ("L below minimum", CFB + ["--l", "1.995"], "--l"),
-    ("W above maximum", CFB + ["--w", "30.005"], "--w"),
-    ("garbled W", CFB + ["--w", "8x"], "--w"),
-    ("garbled units", ["caparray", "--dev", "cap_mim_m3_1", "--units", "six"], "--units"),
-]
-
-
-@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
-def test_refused(run, tmp_path, case, args, option):
-    status, out, err = run(*args, "-o", "cell.gds")
-    assert status == 2 and len(err) == 1 and option in err[0]
-    assert list(tmp_path.iterdir()) == []
-
-
-@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
-def test_refused_by_the_api(case, args, option):
-    refused_by_api(args, option)
-
-
-ACCEPTED = [CFB + ["--w", "2", "--l", "30"], ["caparray", "--units", "1"]]
-
-
-@pytest.mark.parametrize("args", ACCEPTED)
-def test_accepted(run, tmp_path, args):
-    assert run(*args, "-o", "cell.gds")[0] == 0
-
-
-@pytest.mark.parametrize("args", ACCEPTED)
-def test_accepted_by_the_api(args):
-    assert api_call(args).pin_names == ["TOP", "BOT"]

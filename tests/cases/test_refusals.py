@@ -52,6 +52,32 @@ REFUSED = [
 ]
 
 
+R2 = ["resarray", "--dev", "res_xhigh_po", "--segments", "8", "--dummies", "2", "--strings", "2"]
+CFB = ["caparray", "--dev", "cap_mim_m3_1", "--units", "6"]
+
+REFUSED += [
+    ("resarray, unknown device", swap(R2, "--dev", "nokit"), "--dev"),
+    ("resarray, a MOS device", swap(R2, "--dev", "nfet_01v8"), "--dev"),
+    ("resarray, no segments", swap(R2, "--segments", "0"), "--segments"),
+    ("resarray, three strings of eight", swap(R2, "--strings", "3"), "--strings"),
+    ("resarray, more strings than segments", swap(R2, "--strings", "16"), "--strings"),
+    ("resarray, W below minimum", R2 + ["--w", "0.3"], "--w"),
+    ("resarray, W between kit widths", R2 + ["--w", "1.0"], "--w"),
+    ("resarray, L below minimum", R2 + ["--l", "0.545"], "--l"),
+    ("resarray, garbled segments", swap(R2, "--segments", "8x"), "--segments"),
+    ("resarray, garbled L", R2 + ["--l", "6.5.2"], "--l"),
+    ("resarray, dummies past 8", swap(R2, "--dummies", "9"), "--dummies"),
+    ("caparray, unknown device", swap(CFB, "--dev", "nokit"), "--dev"),
+    ("caparray, units 0", swap(CFB, "--units", "0"), "--units"),
+    ("caparray, units 101", swap(CFB, "--units", "101"), "--units"),
+    ("caparray, W below minimum", CFB + ["--w", "1.995"], "--w"),
+    ("caparray, L below minimum", CFB + ["--l", "1.995"], "--l"),
+    ("caparray, W above maximum", CFB + ["--w", "30.005"], "--w"),
+    ("caparray, garbled W", CFB + ["--w", "8x"], "--w"),
+    ("caparray, garbled units", swap(CFB, "--units", "six"), "--units"),
+]
+
+
 @pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
 def test_refused(run, tmp_path, case, args, option):
     status, out, err = run(*args, "-o", "cell.gds")
@@ -199,6 +225,11 @@ ACCEPTED = [
     ("three fingers interdigitated", swap(swap(PAIR, "--style", "interdigitated"), "--fingers", "3")),
     ("wide and short row", PAIR + ["--w", "1", "--fingers", "40"]),
     ("narrow and tall row", PAIR + ["--w", "100", "--fingers", "2"]),
+    ("resarray, L at minimum", R2 + ["--l", "0.55"]),
+    ("resarray, eight strings of one", swap(R2, "--strings", "8")),
+    ("resarray, narrowest width", R2 + ["--w", "0.35"]),
+    ("caparray, sides at both limits", CFB + ["--w", "2", "--l", "30"]),
+    ("caparray, one unit", ["caparray", "--units", "1"]),
 ]
 
 

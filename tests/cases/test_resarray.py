@@ -2,49 +2,6 @@ import pytest
 
 from olaprimkit.primitives import resarray
 from test_outputs import layer_region
-from test_refusals import api_call, refused_by_api, swap
-
-R2 = ["resarray", "--dev", "res_xhigh_po", "--segments", "8", "--dummies", "2", "--strings", "2"]
-
-
-REFUSED = [
-    ("unknown device", swap(R2, "--dev", "nokit"), "--dev"),
-    ("a MOS device", swap(R2, "--dev", "nfet_01v8"), "--dev"),
-    ("no segments", swap(R2, "--segments", "0"), "--segments"),
-    ("three strings of eight", swap(R2, "--strings", "3"), "--strings"),
-    ("more strings than segments", swap(R2, "--strings", "16"), "--strings"),
-    ("W below minimum", R2 + ["--w", "0.3"], "--w"),
-    ("W between kit widths", R2 + ["--w", "1.0"], "--w"),
-    ("L below minimum", R2 + ["--l", "0.545"], "--l"),
-    ("garbled segments", swap(R2, "--segments", "8x"), "--segments"),
-    ("garbled L", R2 + ["--l", "6.5.2"], "--l"),
-    ("dummies past 8", swap(R2, "--dummies", "9"), "--dummies"),
-]
-
-
-@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
-def test_refused(run, tmp_path, case, args, option):
-    status, out, err = run(*args, "-o", "cell.gds")
-    assert status == 2 and len(err) == 1 and option in err[0]
-    assert list(tmp_path.iterdir()) == []
-
-
-@pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
-def test_refused_by_the_api(case, args, option):
-    refused_by_api(args, option)
-
-
-ACCEPTED = [R2 + ["--l", "0.55"], swap(R2, "--strings", "8"), R2 + ["--w", "0.35"]]
-
-
-@pytest.mark.parametrize("args", ACCEPTED)
-def test_accepted(run, tmp_path, args):
-    assert run(*args, "-o", "cell.gds")[0] == 0
-
-
-@pytest.mark.parametrize("args", ACCEPTED)
-def test_accepted_by_the_api(args):
-    assert api_call(args).pin_names == ["A", "B", "SUB"]
 
 
 def test_r2_netlist():

@@ -26,7 +26,7 @@ A later review used the package as a new user would and ran a mutation draw over
 
 | Finding | Covered by |
 |---|---|
-| U1. The API drew cells that the command refused | the checks sit beside each generator (`src/olaprimkit/params.py`) and every refusal case of `tests/cases/test_refusals.py`, `test_resarray.py` and `test_caparray.py` runs through the API as well as the command; the command's defaults are read from the generators (`tests/cases/test_outputs.py::test_command_defaults_are_the_generators`) |
+| U1. The API drew cells that the command refused | the checks sit beside each generator (`src/olaprimkit/params.py`) and every refusal case of `tests/cases/test_refusals.py`, which holds those of all four primitives, runs through the API as well as the command; the command's defaults are read from the generators (`tests/cases/test_outputs.py::test_command_defaults_are_the_generators`) |
 | U2. The sign of T0 was untested | `tests/cases/test_size_cli.py::test_t0_is_printed_positive` and `test_sizing.py::test_t0_of_the_paper_example` (150 ns) |
 | U3. A failing worker of the libs.tech run crashed the run | `tests/cases/test_tempco.py::test_a_failing_worker_reports_its_corner`, for a simulation error and for a simulator that cannot be started |
 | U4. The LU.2 limit could move by 1 nm, and its message said 15 um | `tests/cases/test_refusals.py`: a row exactly 14 um from its ring is drawn and one 1 nm further is refused, on either axis; the message names 14 um |
