@@ -2,9 +2,10 @@
 
 from .primitives.caparray import caparray
 from .primitives.mirror import mirror
+from .primitives.mos import mos
 from .primitives.pair import pair
 from .primitives.resarray import resarray
 from .sizing import size_tia
 
-__all__ = ["caparray", "mirror", "pair", "resarray", "size_tia"]
+__all__ = ["caparray", "mirror", "mos", "pair", "resarray", "size_tia"]
 __version__ = "0.1.0"

@@ -11,6 +11,7 @@ from . import sizing
 from .params import ParameterError
 from .primitives import caparray as caparray_module
 from .primitives import mirror as mirror_module
+from .primitives import mos as mos_module
 from .primitives import pair as pair_module
 from .primitives import resarray as resarray_module
 from .units import ValueFormatError, parse, parse_length_um
@@ -100,6 +101,13 @@ def _caparray(args, argv):
     path, name = _output(args.output)
     cell = caparray_module.caparray(dev=args.dev, units=_count(args.units), w=_length(args.w), l=_length(args.l),
                                     name=name, command=_command_line(argv))
+    return cell, path
+
+
+def _mos(args, argv):
+    path, name = _output(args.output)
+    cell = mos_module.mos(dev=args.dev, w=_length(args.w), l=_length(args.l), fingers=_count(args.fingers),
+                          dummies=_count(args.dummies), guard=args.guard, name=name, command=_command_line(argv))
     return cell, path
 
 
@@ -260,6 +268,16 @@ def build_parser():
     caparray.add_argument("--l", default=_default(generator, "l"), help="unit length, um")
     caparray.add_argument("-o", "--output", required=True)
 
+    generator = mos_module.mos
+    mos = commands.add_parser("mos", help="one multi-finger MOS device with its dummies in its own ring")
+    mos.add_argument("--dev", default=_default(generator, "dev"))
+    mos.add_argument("--w", default=_default(generator, "w"), help="width of one finger, um")
+    mos.add_argument("--l", default=_default(generator, "l"), help="gate length, um")
+    mos.add_argument("--fingers", default=_default(generator, "fingers"), help="fingers of the device")
+    mos.add_argument("--dummies", default=_default(generator, "dummies"), help="dummy fingers at each end")
+    mos.add_argument("--guard", default=_default(generator, "guard"), help="ptap for nfet, ntap for pfet")
+    mos.add_argument("-o", "--output", required=True)
+
     check = commands.add_parser("check", help="signoff DRC, LVS and extraction of one cell")
     check.add_argument("gds")
 
@@ -275,7 +293,8 @@ def build_parser():
     return parser
 
 
-BUILDERS = {"mirror": _mirror, "pair": _pair, "resarray": _resarray, "caparray": _caparray, "size": _size}
+BUILDERS = {"mirror": _mirror, "pair": _pair, "resarray": _resarray, "caparray": _caparray, "mos": _mos,
+            "size": _size}
 
 
 def main(argv=None):

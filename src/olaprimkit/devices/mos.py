@@ -196,7 +196,10 @@ def _draw_strap(drawing, row, net, side, ys, members, contacts):
     crossing = [r for r in row.regions if r.net == net and r.side == through and lx1 <= r.cx <= lx2]
     stub = None
     if not crossing:
+        # a row of one or two fingers has no free region under its strap, so the li runs out to the nearest one
         free = [r for r in row.regions if r.side != through and lx1 <= r.cx <= lx2]
+        if not free:
+            free = [r for r in row.regions if r.side != through]
         if not free:
             raise ValueError(f"no place for the {net} gate connection")
         middle = (lx1 + lx2) / 2
