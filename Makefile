@@ -6,10 +6,10 @@ OLAPRIM := $(BIN)/olaprim
 # cells of the TIA, as the TIA uses them
 TIA_CELLS := build/nbias.gds build/pcore.gds build/rbias.gds build/rfilt.gds build/cfilt.gds build/rref.gds \
 	build/cref.gds build/pbias.gds build/inpair.gds build/nload.gds build/ccomp.gds build/cfb.gds build/fsink.gds \
-	build/r2.gds
+	build/r2.gds build/nmult.gds build/supull.gds build/sukick.gds build/psource.gds build/nstage2.gds build/nfollow.gds
 # further sizes of each generator, signed off with the TIA's cells
 SIZE_CELLS := build/mirror_1x4.gds build/mirror_1x1.gds build/mirror_1x2x4.gds build/pair_interdig.gds build/pair_w50.gds \
-	build/resarray_example.gds build/caparray_example.gds
+	build/resarray_example.gds build/caparray_example.gds build/mos_nfet.gds build/mos_pfet_odd.gds
 
 # a cell is rebuilt when the package or its command here changes
 CELL_SOURCES := $(OLAPRIM) Makefile $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
@@ -26,7 +26,10 @@ $(OLAPRIM): pyproject.toml
 
 install: $(OLAPRIM)
 
-tia: $(TIA_CELLS) $(SIZE_CELLS) build/tia_xschem.spice
+tia: $(TIA_CELLS) $(SIZE_CELLS) build/tia.gds build/tia_xschem.spice
+
+build/tia.gds: blocks/tia/layout.py $(TIA_CELLS)
+	$(BIN)/python blocks/tia/layout.py build $@
 
 # the schematic's netlist, exported by xschem; signoff holds the committed copy to it
 build/tia_xschem.spice: blocks/tia/tia.sch blocks/tia/tia.sym blocks/tia/xschemrc blocks/tia/export.sh
@@ -77,6 +80,31 @@ build/ccomp.gds: $(CELL_SOURCES)
 
 build/fsink.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 8 --l 1 --ratio 1:3 --dummies 1 -o $@
+
+build/nmult.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev nfet_01v8 --w 5 --l 0.5 --fingers 32 --dummies 1 -o $@
+
+# the start-up devices are not matched to anything, so they carry no dummies
+build/supull.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev pfet_01v8 --w 0.42 --l 20 --fingers 1 --dummies 0 -o $@
+
+build/sukick.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev nfet_01v8 --w 1 --l 0.5 --fingers 1 --dummies 0 -o $@
+
+build/psource.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev pfet_01v8 --w 2 --l 2 --fingers 16 --dummies 1 -o $@
+
+build/nstage2.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev nfet_01v8 --w 4 --l 0.5 --fingers 24 --dummies 1 -o $@
+
+build/nfollow.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev nfet_01v8 --w 12.5 --l 0.5 --fingers 16 --dummies 1 -o $@
+
+build/mos_nfet.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev nfet_01v8 -o $@
+
+build/mos_pfet_odd.gds: $(CELL_SOURCES)
+	$(OLAPRIM) mos --dev pfet_01v8 --w 1 --l 1 --fingers 3 --dummies 2 -o $@
 
 build/mirror_1x4.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 2 --l 1 --ratio 1:4 --dummies 1 -o $@

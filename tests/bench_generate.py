@@ -17,6 +17,8 @@ CASES = [
     ("resarray 8 segments, 2 strings (r2)", olaprimkit.resarray, {"segments": 8, "dummies": 2, "strings": 2}),
     ("caparray 6 units (cfb)", olaprimkit.caparray, {"units": 6}),
     ("caparray 16 units with dummy ring", olaprimkit.caparray, {"units": 16}),
+    ("mos 2 fingers, default size", olaprimkit.mos, {}),
+    ("mos 200 fingers", olaprimkit.mos, {"w": 1, "fingers": 200, "dummies": 2}),
 ]
 
 

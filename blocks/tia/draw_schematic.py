@@ -116,6 +116,10 @@ mos("pfet", "DQ1", 1060, 880, "VDD", "VDD", "VDD", "VDD", 20, 0.5, 2)
 mos("pfet", "DA1", 1340, 880, "TAIL", "TAIL", "TAIL", "TAIL", 100, 0.5, 2)
 mos("nfet", "DL1", 1620, 880, "VSS", "VSS", "VSS", "VSS", 6, 1.5, 2)
 mos("nfet", "DS1", 1900, 880, "VSS", "VSS", "VSS", "VSS", 16, 1, 2)
+mos("nfet", "DK1", 2180, 880, "RS", "RS", "RS", "VSS", 10, 0.5, 2)
+mos("pfet", "DMR1", 2460, 880, "VDD", "VDD", "VDD", "VDD", 4, 2, 2)
+mos("nfet", "DM1", 2740, 880, "VSS", "VSS", "VSS", "VSS", 8, 0.5, 2)
+mos("nfet", "DF1", 3020, 880, "OUT", "OUT", "OUT", "VSS", 25, 0.5, 2)
 dres = [(f"DR{i}", 1.41, 6.52) for i in range(1, 5)] + [(f"DRB{i}", 1.41, 4) for i in (1, 2)]
 dres += [(f"DRF{i}", 0.35, 13) for i in (1, 2)] + [(f"DRR{i}", 2.85, 3) for i in (1, 2)]
 for i, (n, w, l) in enumerate(dres):

@@ -190,6 +190,22 @@ N 1860 880 1880 880 {lab=VSS}
 N 1920 830 1920 850 {lab=VSS}
 N 1920 910 1920 930 {lab=VSS}
 N 1920 880 2020 880 {lab=VSS}
+N 2140 880 2160 880 {lab=RS}
+N 2200 830 2200 850 {lab=RS}
+N 2200 910 2200 930 {lab=RS}
+N 2200 880 2300 880 {lab=VSS}
+N 2420 880 2440 880 {lab=VDD}
+N 2480 830 2480 850 {lab=VDD}
+N 2480 910 2480 930 {lab=VDD}
+N 2480 880 2580 880 {lab=VDD}
+N 2700 880 2720 880 {lab=VSS}
+N 2760 830 2760 850 {lab=VSS}
+N 2760 910 2760 930 {lab=VSS}
+N 2760 880 2860 880 {lab=VSS}
+N 2980 880 3000 880 {lab=OUT}
+N 3040 830 3040 850 {lab=OUT}
+N 3040 910 3040 930 {lab=OUT}
+N 3040 880 3140 880 {lab=VSS}
 N 500 1150 500 1170 {lab=VSS}
 N 500 1230 500 1250 {lab=VSS}
 N 460 1200 480 1200 {lab=VSS}
@@ -705,93 +721,141 @@ C {lab_pin.sym} 1860 880 0 0 {name=l164 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 830 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 930 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 880 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 880 0 0 {name=DK1
+W=10
+L=0.5
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 880 0 0 {name=l168 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 2200 830 0 1 {name=l169 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 2200 930 0 1 {name=l170 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 2300 880 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 880 0 0 {name=DMR1
+W=4
+L=2
+nf=2
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 880 0 0 {name=l172 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2480 830 0 1 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2480 930 0 1 {name=l174 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 880 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 880 0 0 {name=DM1
+W=8
+L=0.5
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2700 880 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2760 830 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2760 930 0 1 {name=l178 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2860 880 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3020 880 0 0 {name=DF1
+W=25
+L=0.5
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 880 0 0 {name=l180 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3040 830 0 1 {name=l181 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3040 930 0 1 {name=l182 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 3140 880 0 1 {name=l183 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 500 1200 2 1 {name=DR1
 W=1.41
 L=6.52
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 500 1150 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 1250 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 1200 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 1150 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 1250 0 1 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 1200 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 720 1200 2 1 {name=DR2
 W=1.41
 L=6.52
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 720 1150 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 1250 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 1200 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 1150 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 1250 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1200 0 0 {name=l189 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 940 1200 2 1 {name=DR3
 W=1.41
 L=6.52
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 940 1150 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 1250 0 1 {name=l175 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 900 1200 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1150 0 1 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1250 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1200 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1160 1200 2 1 {name=DR4
 W=1.41
 L=6.52
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1160 1150 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 1250 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 1200 0 0 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 1150 0 1 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 1250 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 1200 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1380 1200 2 1 {name=DRB1
 W=1.41
 L=4
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1380 1150 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 1250 0 1 {name=l181 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1340 1200 0 0 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1150 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1250 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 1200 0 0 {name=l198 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 500 1360 2 1 {name=DRB2
 W=1.41
 L=4
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 500 1310 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 1410 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 1360 0 0 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 1310 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 1410 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 1360 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 720 1360 2 1 {name=DRF1
 W=0.35
 L=13
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 720 1310 0 1 {name=l186 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 1410 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 1360 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 1310 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 1410 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1360 0 0 {name=l204 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 940 1360 2 1 {name=DRF2
 W=0.35
 L=13
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 940 1310 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 1410 0 1 {name=l190 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 900 1360 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1310 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1410 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1360 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1160 1360 2 1 {name=DRR1
 W=2.85
 L=3
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1160 1310 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1160 1410 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 1360 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 1310 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 1410 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 1360 0 0 {name=l210 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po.sym} 1380 1360 2 1 {name=DRR2
 W=2.85
 L=3
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1380 1310 0 1 {name=l195 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 1410 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1340 1360 0 0 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1310 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1410 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 1360 0 0 {name=l213 sig_type=std_logic lab=VSS}

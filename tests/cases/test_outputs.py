@@ -13,10 +13,13 @@ CALLS = [
     ["mirror", "--dev", "pfet_01v8", "--w", "0.84", "--l", "0.5", "--ratio", "1:2:4", "--dummies", "2", "--fingers", "4"],
     ["pair", "--dev", "pfet_01v8", "--style", "common-centroid", "--fingers", "8", "--guard", "ntap"],
     ["pair", "--dev", "nfet_01v8", "--style", "interdigitated", "--w", "1.5", "--l", "0.15", "--fingers", "5"],
+    ["mos", "--dev", "nfet_01v8", "--w", "2", "--l", "0.5", "--fingers", "3", "--dummies", "2"],
+    ["mos", "--dev", "pfet_01v8", "--w", "0.84", "--l", "0.15", "--fingers", "1", "--dummies", "0"],
 ]
 
 
-@pytest.mark.parametrize("call", CALLS, ids=["mirror_1x4", "mirror_1x2x4_p", "inpair", "pair_id_n"])
+@pytest.mark.parametrize("call", CALLS, ids=["mirror_1x4", "mirror_1x2x4_p", "inpair", "pair_id_n", "mos_3f_n",
+                                             "mos_1f_p"])
 def test_two_runs_are_byte_identical(run, tmp_path, call):
     (tmp_path / "first").mkdir()
     (tmp_path / "second").mkdir()
@@ -83,6 +86,9 @@ def fingers_by_gate_net(cell):
     (olaprimkit.mirror, {"ratio": (1, 2, 4), "dummies": 2, "fingers": 4}, 28 + 4),
     (olaprimkit.pair, {"fingers": 8, "dummies": 1}, 16 + 2),
     (olaprimkit.pair, {"fingers": 5, "style": "interdigitated", "dummies": 0}, 10),
+    (olaprimkit.mos, {}, 2 + 2),
+    (olaprimkit.mos, {"fingers": 3, "dummies": 2}, 3 + 4),
+    (olaprimkit.mos, {"dev": "pfet_01v8", "fingers": 1, "dummies": 0}, 1),
 ])
 def test_layout_gate_count_matches_netlist(builder, kwargs, expected):
     cell = builder(**kwargs)
@@ -95,6 +101,8 @@ def test_layout_gate_count_matches_netlist(builder, kwargs, expected):
     (olaprimkit.mirror, {}, "psdm"),
     (olaprimkit.pair, {}, "nsdm"),
     (olaprimkit.pair, {"dev": "nfet_01v8"}, "psdm"),
+    (olaprimkit.mos, {}, "psdm"),
+    (olaprimkit.mos, {"dev": "pfet_01v8", "fingers": 1}, "nsdm"),
 ])
 def test_guard_ring_is_closed(builder, kwargs, ring):
     cell = builder(**kwargs)
@@ -118,9 +126,13 @@ def test_pfet_cells_sit_in_one_nwell():
     assert (layer_region(cell, "diff") - layer_region(cell, "nwell")).is_empty()
 
 
-def test_pins_are_labelled_on_metal_in_the_top_cell():
-    cell = olaprimkit.pair()
-    assert cell.pin_names == ["GA", "GB", "DA", "DB", "S", "B"]
+@pytest.mark.parametrize("builder, names", [
+    (olaprimkit.pair, ["GA", "GB", "DA", "DB", "S", "B"]),
+    (olaprimkit.mos, ["D", "G", "S", "B"]),
+])
+def test_pins_are_labelled_on_metal_in_the_top_cell(builder, names):
+    cell = builder()
+    assert cell.pin_names == names
     texts = {}
     for layer in ("met1", "met2"):
         index = cell.layout.find_layer(*tech.LAYERS[layer + ".label"])
@@ -179,7 +191,7 @@ def test_mirror_units_are_symmetric(ratio, expected):
     assert order == order[::-1]
 
 
-@pytest.mark.parametrize("command", ["mirror", "pair", "resarray", "caparray"])
+@pytest.mark.parametrize("command", ["mirror", "pair", "resarray", "caparray", "mos"])
 def test_command_defaults_are_the_generators(run, tmp_path, command):
     assert run(command, "-o", "cli.gds")[0] == 0
     getattr(olaprimkit, command)(name="cli").write(str(tmp_path / "api.gds"))

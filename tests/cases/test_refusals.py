@@ -78,6 +78,31 @@ REFUSED += [
 ]
 
 
+MOS = ["mos", "--dev", "nfet_01v8", "--w", "2", "--l", "0.5", "--fingers", "4", "--dummies", "1"]
+PMOS = ["mos", "--dev", "pfet_01v8", "--fingers", "3", "--guard", "ntap"]
+
+REFUSED += [
+    ("mos, unknown device", swap(MOS, "--dev", "nokit"), "--dev"),
+    ("mos, W below minimum", swap(MOS, "--w", "0.415"), "--w"),
+    ("mos, W above maximum", swap(swap(MOS, "--w", "100.005"), "--fingers", "2"), "--w"),
+    ("mos, L below minimum", swap(MOS, "--l", "0.145"), "--l"),
+    ("mos, L above maximum", swap(MOS, "--l", "20.005"), "--l"),
+    ("mos, W off grid", swap(MOS, "--w", "2.001"), "--w"),
+    ("mos, L off grid", swap(MOS, "--l", "0.502"), "--l"),
+    ("mos, zero fingers", swap(MOS, "--fingers", "0"), "--fingers"),
+    ("mos, fingers past 200", swap(MOS, "--fingers", "201"), "--fingers"),
+    ("mos, fingers not whole", swap(MOS, "--fingers", "2.5"), "--fingers"),
+    ("mos, dummies past 8", swap(MOS, "--dummies", "9"), "--dummies"),
+    ("mos, garbled W", swap(MOS, "--w", "2x"), "--w"),
+    ("mos, garbled L", swap(MOS, "--l", "0.5.1"), "--l"),
+    ("mos, garbled fingers", swap(MOS, "--fingers", "4x"), "--fingers"),
+    ("mos, garbled dummies", swap(MOS, "--dummies", "one"), "--dummies"),
+    ("mos, ntap around an nfet", MOS + ["--guard", "ntap"], "--guard"),
+    ("mos, ptap around a pfet", swap(PMOS, "--guard", "ptap"), "--guard"),
+    ("mos, diffusion beyond tap reach", swap(swap(MOS, "--w", "100"), "--fingers", "40"), "--w"),
+]
+
+
 @pytest.mark.parametrize("case, args, option", REFUSED, ids=[c[0] for c in REFUSED])
 def test_refused(run, tmp_path, case, args, option):
     status, out, err = run(*args, "-o", "cell.gds")
@@ -230,6 +255,16 @@ ACCEPTED = [
     ("resarray, narrowest width", R2 + ["--w", "0.35"]),
     ("caparray, sides at both limits", CFB + ["--w", "2", "--l", "30"]),
     ("caparray, one unit", ["caparray", "--units", "1"]),
+    ("mos, W at minimum", swap(MOS, "--w", "0.42")),
+    ("mos, W at maximum", swap(swap(MOS, "--w", "100"), "--fingers", "2")),
+    ("mos, L at minimum", swap(MOS, "--l", "0.15")),
+    ("mos, L at maximum", swap(MOS, "--l", "20")),
+    ("mos, one finger", swap(MOS, "--fingers", "1")),
+    ("mos, fingers at 200", swap(MOS, "--fingers", "200")),
+    ("mos, no dummies", swap(MOS, "--dummies", "0")),
+    ("mos, dummies at 8", swap(MOS, "--dummies", "8")),
+    ("mos, pfet in its ntap ring", PMOS),
+    ("mos, wide and short row", swap(swap(MOS, "--w", "1"), "--fingers", "60")),
 ]
 
 

@@ -41,6 +41,7 @@ The examples `olaprim resarray --dev res_xhigh_po --segments 8 --dummies 2` (one
 | `olaprim pair --dev D --style common-centroid\|interdigitated [--w W] [--l L] --fingers N [--dummies K] --guard ntap\|ptap -o F.gds` | `olaprimkit.pair()` | GA, GB, DA, DB, S, B |
 | `olaprim resarray --dev res_xhigh_po --segments N --dummies K [--strings S] [--w W] [--l L] -o F.gds` | `olaprimkit.resarray()` | A, B, SUB |
 | `olaprim caparray --dev cap_mim_m3_1 --units N [--w W] [--l L] -o F.gds` | `olaprimkit.caparray()` | TOP, BOT |
+| `olaprim mos --dev D [--w W] [--l L] --fingers N [--dummies K] [--guard ntap\|ptap] -o F.gds` | `olaprimkit.mos()` | D, G, S, B |
 
 Each command writes `F.gds`, `F.spice` (one `.subckt` named after the GDS top cell, which is the file's stem) and `F.pins` (one pin a line: name, layer, box in um). The API calls take the same parameters, with lengths as numbers in um, a ratio as a tuple such as `(1, 4)` and the cell's name as `name`. They have the command's defaults and return a `Cell` with `layout`, `top`, `spice` and `pins`, and `Cell.write("F.gds")` writes the three files.
 
@@ -59,6 +60,17 @@ Lengths are in um; a number with an engineering suffix is read in metres, so `--
 A mirror unit is `--fingers` fingers that share their drains. The reference is one unit and each output N units, placed symmetrically about the centre of one row (1:4 is O O R O O, 1:2:4 is O2 O1 O2 R O2 O1 O2). A pair places N fingers of each device in one row. A common-centroid pair puts both centroids on the row's centre (ABBA units for N a multiple of 4, and single drain fingers at the row ends otherwise); an interdigitated pair alternates the devices. Dummy fingers are tied to the net of the row's end region (the source, or the end drain where the row starts on a drain) and appear in the netlist.
 
 Every cell is one diffusion row in a closed guard ring whose tap, li and met1 each form one polygon with a hole; a pfet cell sits in one n-well with its ntap ring. Sources and drains are taken on met1 strips to horizontal met2 buses that run out to the ring's outer edge, where they are labelled. The gates of each device are joined by a poly strap with li over its contacts. B is labelled on the ring's met1.
+
+A MOS device is one nfet_01v8 or pfet_01v8 of N fingers in a row that starts on a source. An even finger count has sources at both ends of the row, and an odd count ends on a drain at the right. The K dummy fingers at each end are tied to the net of that end, and the netlist lists them as `XDUMS` (drain, gate and source on S) and `XDUMD` (on D) beside the device line `XM`, which gives W as the finger width times N and nf as N. The gate strap runs above the row and is taken to the G bus on a met1 stub over a source column, which also serves a device of one or two fingers.
+
+| MOS device option | Default | Allowed |
+|---|---|---|
+| `--dev` | nfet_01v8 | nfet_01v8, pfet_01v8 |
+| `--w` | 2 | width of one finger, 0.42 to 100 um on the 5 nm grid |
+| `--l` | 0.5 | 0.15 to 20 um on the 5 nm grid |
+| `--fingers` | 2 | 1 to 200 |
+| `--dummies` | 1 | 0 to 8 dummy fingers at each end of the row |
+| `--guard` | ptap for nfet_01v8, ntap for pfet_01v8 | only the type that suits the device |
 
 A resistor array is one row of N straight res_xhigh_po segments between K dummy segments at each end, in a ptap ring that is the substrate terminal SUB. The segments form S parallel strings of N/S segments in series, linked head to head on met1, and A and B are met2 buses. Dummies have both heads tied to the ring. The default body length of 6.52 um gives 9.675 kOhm a segment at tt (sheet 2000 Ohm/sq on the model's effective length and width, and two heads of 188.2 Ohm um / (weff + 1.41 um)), so that `--segments 8 --strings 2` is R2 = 19.35 kOhm.
 
