@@ -14,7 +14,7 @@ SIZE_CELLS := build/mirror_1x4.gds build/mirror_1x1.gds build/mirror_1x2x4.gds b
 # a cell is rebuilt when the package or its command here changes
 CELL_SOURCES := $(OLAPRIM) Makefile $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
 
-.PHONY: all tia install test pytest signoff bench clean tia-schematic tia-tempco
+.PHONY: all tia install test pytest signoff bench clean tia-schematic tia-tempco tia-pex
 
 all: tia
 
@@ -38,6 +38,13 @@ build/tia_xschem.spice: blocks/tia/tia.sch blocks/tia/tia.sym blocks/tia/xschemr
 
 tia-schematic: build/tia_xschem.spice
 	cp build/tia_xschem.spice blocks/tia/tia.spice
+
+# every bench at tt_27 on the extracted netlist beside the schematic; it judges nothing
+tia-pex: tia
+	signoff extract signoff/tia.toml tia
+	$(BIN)/python -m olaprimkit.pex --config signoff/tia.toml --corner tt_27 \
+		--benches ac,tran,noise,loop,dc,psrr,startup > build/tia_pex.md || { cat build/tia_pex.md; exit 1; }
+	cat build/tia_pex.md
 
 # own runs with the libs.tech/ngspice models, where res_xhigh_po keeps its temperature coefficient,
 # and with every res_xhigh_po replaced by a plain resistor, whose thermal noise ngspice keeps

@@ -4,7 +4,7 @@ The MOS and resistor cells stand in one column, right-aligned, with every met2 b
 channel.  The MIM arrays stand in a second column on the far side of the channel and reach it on met4, so no
 routing crosses a capacitor.  Each net has one vertical met3 trunk, on the track given in TRACKS.
 
-usage: layout.py BUILD_FOLDER OUTPUT.gds
+usage: layout.py BUILD_FOLDER OUTPUT.gds (writes OUTPUT.trunks beside it)
 """
 
 import os
@@ -269,14 +269,22 @@ def build(folder, output):
     options.gds2_write_timestamps = False
     layout.write(output, options)
     box = top.bbox()
-    return box.width() * box.height() * 1e-6
+    return box.width() * box.height() * 1e-6, channel.track_x
+
+
+def write_trunks(path, trunks):
+    """One trunk a line: net and box in um, for the parasitics study."""
+    with open(path, "w") as handle:
+        for net, (x1, x2, low, high) in sorted(trunks.items()):
+            handle.write(f"{net} {x1 / 1000:.3f} {low / 1000:.3f} {x2 / 1000:.3f} {high / 1000:.3f}\n")
 
 
 def main(argv):
     if len(argv) != 3:
         print("usage: layout.py BUILD_FOLDER OUTPUT.gds", file=sys.stderr)
         return 2
-    area = build(argv[1], argv[2])
+    area, trunks = build(argv[1], argv[2])
+    write_trunks(os.path.splitext(argv[2])[0] + ".trunks", trunks)
     print(f"{argv[2]}: {area:.0f} um2")
     return 0
 

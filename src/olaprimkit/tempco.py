@@ -65,7 +65,22 @@ def corner_library(corner, models, folder):
     return path
 
 
-RESISTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po(?:_\w+)?\s+(.*)$", re.I)
+RESISTOR = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_xhigh_po(?:_(\w+))?\s+(.*)$", re.I)
+# Magic names the extracted resistor by its width (res_xhigh_po_2p85) and gives it only l
+WIDTH_SUFFIX = re.compile(r"^(\d+)p(\d+)$")
+
+
+def resistor_size(match, line):
+    """(w, l) of a matched res_xhigh_po line, as the netlist writes them."""
+    params = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", match.group(6))}
+    if "w" not in params and match.group(5):
+        width = WIDTH_SUFFIX.match(match.group(5))
+        if not width:
+            raise RunError(f"res_xhigh_po of unknown width: {line.strip()}")
+        params["w"] = f"{width.group(1)}.{width.group(2)}"
+    if "w" not in params or "l" not in params:
+        raise RunError(f"res_xhigh_po without W and L: {line.strip()}")
+    return params["w"], params["l"]
 
 
 def resistor_sizes(text):
@@ -73,11 +88,7 @@ def resistor_sizes(text):
     for line in text.splitlines():
         match = RESISTOR.match(line.strip())
         if match:
-            params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", match.group(5)))
-            params = {k.lower(): v for k, v in params.items()}
-            if "w" not in params or "l" not in params:
-                raise RunError(f"res_xhigh_po without W and L: {line.strip()}")
-            sizes.append((params["w"], params["l"]))
+            sizes.append(resistor_size(match, line))
     return sorted(set(sizes))
 
 
@@ -112,9 +123,8 @@ def plain_netlist(netlist, corner, models, folder):
     for line in text.splitlines():
         match = RESISTOR.match(line.strip())
         if match:
-            params = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", match.group(5))}
             name = "r" + match.group(1)[1:]
-            line = f"{name} {match.group(2)} {match.group(3)} {values[(params['w'], params['l'])]:.6g}"
+            line = f"{name} {match.group(2)} {match.group(3)} {values[resistor_size(match, line)]:.6g}"
         out.append(line)
     path = folder / "plain.spice"
     path.write_text("\n".join(out) + "\n")
