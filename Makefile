@@ -45,12 +45,16 @@ tia-pex: tia
 	$(BIN)/python -m olaprimkit.pex --config signoff/tia.toml --corner tt_27 \
 		--benches ac,tran,noise,loop,dc,psrr,startup > build/tia_pex.md || { cat build/tia_pex.md; exit 1; }
 	cat build/tia_pex.md
+	$(BIN)/python blocks/tia/study/parasitics.py build/tia.gds build/tia.trunks build/extracted/tia.spice
 
-# own runs with the libs.tech/ngspice models, where res_xhigh_po keeps its temperature coefficient,
-# and with every res_xhigh_po replaced by a plain resistor, whose thermal noise ngspice keeps
-tia-tempco: $(OLAPRIM)
-	$(BIN)/python -m olaprimkit.tempco --netlist blocks/tia/tia.spice --decks ac,loop,tran,dc,noise --table dc --out build/tempco
-	$(BIN)/python -m olaprimkit.tempco --netlist blocks/tia/tia.spice --decks noise_plain:noise --plain --out build/tempco_plain
+# own runs on the extracted netlist with the libs.tech/ngspice models, where res_xhigh_po keeps its temperature
+# coefficient, and with every res_xhigh_po replaced by a plain resistor, whose thermal noise ngspice keeps
+tia-tempco: tia
+	signoff extract signoff/tia.toml tia
+	$(BIN)/python -m olaprimkit.tempco --netlist build/extracted/tia.spice --decks ac,loop,tran,dc,noise --table dc \
+		--out build/tempco
+	$(BIN)/python -m olaprimkit.tempco --netlist build/extracted/tia.spice --decks noise_plain:noise --plain \
+		--out build/tempco_plain
 
 build/nbias.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mirror --dev nfet_01v8 --w 5 --l 0.5 --ratio 1:1:2 --fingers 4 --dummies 1 -o $@

@@ -18,9 +18,9 @@ CORNERS = {corner["name"]: corner for corner in local_loop.read_corners()}
 
 
 @pytest.fixture(scope="module")
-def study(tmp_path_factory):
+def study(tmp_path_factory, extracted_tia):
     out = tmp_path_factory.mktemp("local_loop")
-    return local_loop.study(out=out), out
+    return local_loop.study(out=out, jobs=4, parasitics=extracted_tia), out
 
 
 # the design
@@ -38,6 +38,20 @@ def test_study_holds_at_every_corner(study):
         assert set(result.margins) == {(device, point) for device in local_loop.DEVICES for point in ("zero", "full")}
         for (device, point), value in result.margins.items():
             assert value >= 50, f"{device} at {result.name}, {point}: {value:.0f} mV"
+
+
+def test_study_carries_the_extracted_wiring(study, extracted_tia):
+    _, out = study
+    cell = (out / "tia_split.spice").read_text()
+    split = cell[cell.index(".subckt tia_split"):]
+    found = local_loop.extracted(extracted_tia, local_loop.subckt_nets(NETLIST.read_text()))
+    assert found.kept and all(net.startswith("net_") for net in found.absent)
+    added = [line for line in split.splitlines() if line.startswith("cw_")]
+    assert added == [f"cw_{first.lower()}_{second.lower()} {first} {second} {farads:.6g}"
+                     for first, second, farads in found.kept]
+    # the Y to IN wiring stays on the driver side
+    assert any(line.startswith("cw_in_y IN Y ") for line in added)
+    assert not any("YL" in line.split()[1:3] for line in added)
 
 
 def voltage(name):
@@ -158,7 +172,7 @@ XT TAIL IN TAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 m=1
 
 
 def test_split_follows_connectivity():
-    text, caps, gates = local_loop.split_cell(MADE_UP)
+    text, caps, gates = local_loop.split_cell(MADE_UP, local_loop.ESTIMATES)
     assert caps == ["XC7"] and gates == ["XBUF"]
     lines = text.splitlines()
     assert lines[0] == ".subckt tia_split VDD VSS IN OUT FB Y YL"
@@ -166,12 +180,12 @@ def test_split_follows_connectivity():
     assert any(line.startswith("XC8 Y X1 ") for line in lines)
     assert any(line.startswith("XAMP Y X1 VSS VSS ") for line in lines)
     assert any(line.startswith("XBUF VDD YL OUT VSS ") for line in lines)
-    assert {"cpar_y_vss Y VSS 100f", "cpar_x1_vss X1 VSS 100f", "cpar_fb_in FB IN 50f",
-            "cpar_tail_vss TAIL VSS 300f"} <= set(lines)
+    assert {"cw_y_vss Y VSS 1e-13", "cw_x1_vss X1 VSS 1e-13", "cw_fb_in FB IN 5e-14",
+            "cw_tail_vss TAIL VSS 3e-13"} <= set(lines)
 
 
 def test_split_of_the_tia_moves_every_cfb_unit_and_the_follower():
-    _, caps, gates = local_loop.split_cell(NETLIST.read_text())
+    _, caps, gates = local_loop.split_cell(NETLIST.read_text(), [])
     assert len(caps) == 6 and len(gates) == 1
 
 
@@ -179,7 +193,7 @@ def test_split_of_the_tia_moves_every_cfb_unit_and_the_follower():
 def test_split_without_its_parts_fails(remove, reason):
     text = re.sub(rf"^{remove} .*\n(\+.*\n)*", "", MADE_UP, flags=re.M)
     with pytest.raises(RunError, match=reason):
-        local_loop.split_cell(text)
+        local_loop.split_cell(text, local_loop.ESTIMATES)
 
 
 def test_a_missing_device_or_subckt_fails():
@@ -188,7 +202,7 @@ def test_a_missing_device_or_subckt_fails():
     with pytest.raises(RunError, match="not a MOS"):
         local_loop.device_models(MADE_UP, ["XC7"])
     with pytest.raises(RunError, match="no subckt"):
-        local_loop.split_cell(MADE_UP.replace(".subckt tia ", ".subckt other "))
+        local_loop.split_cell(MADE_UP.replace(".subckt tia ", ".subckt other "), [])
 
 
 def test_an_unknown_kit_or_garbled_corners_fail(tmp_path):
@@ -202,7 +216,88 @@ def test_an_unknown_kit_or_garbled_corners_fail(tmp_path):
         local_loop.read_corners(tmp_path / "none.toml")
 
 
-def test_a_missing_netlist_or_simulator_fails(tmp_path, monkeypatch, capsys):
+# reading the extracted netlist
+
+EXTRACTED_MADE_UP = """* tia, extracted by Magic
+.subckt tia VDD VSS IN OUT FB
+X0 y x1 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.5
+Cw0 y VSS 2e-14
+Cw1 x1 y 1e-15
+Cw2 FB IN 3e-15
+Cw3 tail VSS 5e-14
+Cw4 FB net_1_2_3_4 4e-16
+Cw5 net_1_2_3_4 net_5_6_7_8 1.5e-16
+.ends tia
+"""
+
+
+def test_extracted_capacitors_on_absent_nets_are_counted_not_added(tmp_path):
+    path = tmp_path / "tia.spice"
+    path.write_text(EXTRACTED_MADE_UP)
+    found = local_loop.extracted(path, local_loop.subckt_nets(MADE_UP))
+    assert found.kept == [("FB", "IN", 3e-15), ("TAIL", "VSS", 5e-14), ("VSS", "Y", 2e-14), ("X1", "Y", 1e-15)]
+    assert len(found.left) == 2 and local_loop.femto(found.left) == pytest.approx(0.55)
+    assert found.absent == ["net_1_2_3_4", "net_5_6_7_8"]
+
+    text, _, _ = local_loop.split_cell(MADE_UP, found.kept)
+    added = [line for line in text.splitlines() if line.startswith("cw_")]
+    assert added == ["cw_fb_in FB IN 3e-15", "cw_tail_vss TAIL VSS 5e-14", "cw_vss_y VSS Y 2e-14",
+                     "cw_x1_y X1 Y 1e-15"]
+    assert "net_" not in text.lower()
+
+
+def test_the_left_out_capacitors_are_printed_and_recorded(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "tia.spice"
+    path.write_text(EXTRACTED_MADE_UP)
+    monkeypatch.setattr(local_loop, "RECORD", tmp_path / "local_loop.md")
+    monkeypatch.setattr(local_loop, "study", lambda *args, **kwargs: [result("tt_27", 51.0, 107.0)])
+    assert local_loop.main(["--parasitics", str(path), "--record"]) == 0
+    out = capsys.readouterr().out
+    assert "parasitics: 4 capacitors" in out
+    assert "left out: 2 capacitors on nets that the schematic does not have, 0.55 fF" in out
+    text = (tmp_path / "local_loop.md").read_text()
+    assert "build/tia.gds" in text and "(0.55 fF in all) are left out" in text
+
+
+@pytest.mark.parametrize("content, reason", [
+    (None, "no extracted netlist"),
+    (EXTRACTED_MADE_UP.replace("Cw2 FB IN 3e-15", "Cw2 FB IN 3x-15"), "unreadable capacitor"),
+    (EXTRACTED_MADE_UP.replace("Cw2 FB IN 3e-15", "Cw2 FB"), "unreadable capacitor"),
+    (EXTRACTED_MADE_UP.replace("Cw2 FB IN 3e-15", "Cw2 FB IN -3e-15"), "capacitance of -3e-15"),
+    ("\n".join(line for line in EXTRACTED_MADE_UP.splitlines() if not line.startswith("Cw")), "no capacitor"),
+    (EXTRACTED_MADE_UP.replace("VSS", "net_9").replace(" y ", " net_8 ").replace("FB", "net_7"), "no capacitor of"),
+])
+def test_a_missing_or_garbled_extraction_fails(tmp_path, monkeypatch, capsys, content, reason):
+    path = tmp_path / "tia.spice"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(RunError, match=reason):
+        local_loop.extracted(path, local_loop.subckt_nets(MADE_UP))
+
+    # the study must stop before any run, with no fall-back to the estimates
+    def refused(*args, **kwargs):
+        raise AssertionError("the study ran")
+    monkeypatch.setattr(local_loop, "study", refused)
+    assert local_loop.main(["--parasitics", str(path)]) == 1
+    assert reason in capsys.readouterr().err
+
+
+def test_the_estimates_are_chosen_only_explicitly(tmp_path, monkeypatch, capsys, extracted_tia):
+    chosen = []
+
+    def study(*args, parasitics, **kwargs):
+        chosen.append(parasitics)
+        return [result("tt_27", 51.0, 107.0)]
+    monkeypatch.setattr(local_loop, "study", study)
+    assert local_loop.main([]) == 0
+    assert local_loop.main(["--estimates"]) == 0
+    assert [found.source for found in chosen] == [str(local_loop.EXTRACTED), "estimates"]
+    assert chosen[1].kept == list(local_loop.ESTIMATES)
+    with pytest.raises(SystemExit):
+        local_loop.main(["--estimates", "--parasitics", str(extracted_tia)])
+
+
+def test_a_missing_netlist_or_simulator_fails(tmp_path, monkeypatch, capsys, extracted_tia):
     with pytest.raises(RunError):
         local_loop.study(netlist=tmp_path / "none.spice", out=tmp_path / "out")
     assert local_loop.main(["--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path / "out")]) == 1
@@ -213,16 +308,16 @@ def test_a_missing_netlist_or_simulator_fails(tmp_path, monkeypatch, capsys):
     assert len(capsys.readouterr().err.strip().splitlines()) == 2
 
 
-def test_a_failed_run_fails_the_study(tmp_path, capsys):
+def test_a_failed_run_fails_the_study(tmp_path, capsys, extracted_tia):
     netlist = tmp_path / "tia.spice"
     netlist.write_text(NETLIST.read_text().replace("XRR REF VSS VSS sky130_fd_pr__res_xhigh_po",
                                                    "XRR REF VSS VSS nokit_res"))
     assert "nokit_res" in netlist.read_text()
-    assert local_loop.main(["--netlist", str(netlist), "--out", str(tmp_path / "out")]) == 1
+    assert local_loop.main(["--netlist", str(netlist), "--out", str(tmp_path / "out"), "--jobs", "4"]) == 1
     settings = tmp_path / "corners.toml"
     settings.write_text('[[corner]]\nname = "nokit_27"\nprocess = "nokit"\nvdd = 1.8\ntemp = 27\n'
                         'params = {c0 = "10p", cl = "2p", istep = "20u"}\n')
-    assert local_loop.main(["--settings", str(settings), "--out", str(tmp_path / "out")]) == 1
+    assert local_loop.main(["--settings", str(settings), "--out", str(tmp_path / "out"), "--jobs", "4"]) == 1
     errors = capsys.readouterr().err.strip().splitlines()
     assert len(errors) == 2 and "nokit" in errors[1]
 
@@ -262,7 +357,7 @@ def test_judge_picks_the_worst_corner_in_either_order(order):
 
 
 @pytest.mark.parametrize("pm_small, margin", [(44.99, 100.0), (51.0, 49.99)])
-def test_a_miss_fails_the_study(pm_small, margin, monkeypatch, capsys):
+def test_a_miss_fails_the_study(pm_small, margin, monkeypatch, capsys, extracted_tia):
     results = [result("tt_27", 51.0, 107.0), result("ss_85_rclow", pm_small, margin)]
     assert not local_loop.judge(results)[2]
     lines, held = local_loop.summary(results)
@@ -271,7 +366,7 @@ def test_a_miss_fails_the_study(pm_small, margin, monkeypatch, capsys):
     assert local_loop.main([]) == 1
 
 
-def test_limits_exactly_met_pass(monkeypatch, capsys):
+def test_limits_exactly_met_pass(monkeypatch, capsys, extracted_tia):
     results = [result("tt_27", 45.0, 50.0)]
     monkeypatch.setattr(local_loop, "study", lambda *args, **kwargs: results)
     assert local_loop.main([]) == 0
@@ -282,7 +377,7 @@ def test_record_names_its_script_and_commit(tmp_path, monkeypatch):
     monkeypatch.setattr(local_loop, "RECORD", tmp_path / "local_loop.md")
     results = [result("tt_27", 51.0, 107.0)]
     lines, _ = local_loop.summary(results)
-    local_loop.record(results, NETLIST, lines)
+    local_loop.record(results, NETLIST, local_loop.estimated(), lines)
     first = (tmp_path / "local_loop.md").read_text().splitlines()[0]
     assert re.match(r"Generated by blocks/tia/study/local_loop\.py on commit [0-9a-f]{7,}", first)
 

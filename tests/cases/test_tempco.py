@@ -138,6 +138,27 @@ def test_plain_netlist_replaces_every_resistor(tmp_path):
     assert r2 and all(value == pytest.approx(9675, rel=0.01) for value in r2)
 
 
+def test_extracted_resistors_are_read_by_their_width_name(tmp_path):
+    netlist = tmp_path / "tia.spice"
+    netlist.write_text(".subckt tia A B VSS\nX0 A n1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=6.52\n"
+                       "X1 n1 n2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13\n"
+                       "XR2 n2 B VSS sky130_fd_pr__res_xhigh_po W=0.35 L=13 mult=1 m=1\n.ends\n")
+    assert tempco.resistor_sizes(netlist.read_text()) == [("0.35", "13"), ("1.41", "6.52")]
+    plain = tempco.plain_netlist(netlist, CORNERS["tt_27"], tempco.kit_models(), tmp_path).read_text()
+    values = {line.split()[0]: float(line.split()[3]) for line in plain.splitlines() if line.startswith("r")}
+    # one R2 segment of 1.41/6.52 um at tt and 27 C, and the width-named resistor at the schematic's value
+    assert values["r0"] == pytest.approx(9675, rel=0.01)
+    assert values["r1"] == values["rR2"]
+
+
+@pytest.mark.parametrize("line", ["X0 A B VSS sky130_fd_pr__res_xhigh_po_wide l=3",
+                                  "X0 A B VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85",
+                                  "X0 A B VSS sky130_fd_pr__res_xhigh_po l=3"])
+def test_a_resistor_without_both_sizes_fails(line):
+    with pytest.raises(RunError):
+        tempco.resistor_sizes(line)
+
+
 def row(low=None, high=None):
     return Row("r", "ac", "x", low, high)
 

@@ -1,9 +1,12 @@
 """Crossings of the TIA's ranges that the specification's corners leave out, run once outside CI.
 
 Every process of the kit's libs.tech/ngspice library (tt, ss, ff, sf, fs) is crossed with -40, 27 and 85 C
-and with typical, high and low passives; the specification's thirteen corners are left out.
+and with typical, high and low passives; the specification's thirteen corners are left out.  The netlist is the
+one extracted from build/tia.gds unless another is given.
 """
 
+import argparse
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +14,7 @@ from pathlib import Path
 from olaprimkit import tempco
 
 ROOT = Path(__file__).resolve().parents[3]
+NETLIST = ROOT / "build" / "extracted" / "tia.spice"
 
 
 def crossings(limits):
@@ -30,10 +34,28 @@ def crossings(limits):
                 yield corner
 
 
-def main():
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise tempco.RunError(f"no commit to name: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crossings.py")
+    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        print(f"crossings: netlist {netlist} is missing", file=sys.stderr)
+        return 1
+
     limits = tomllib.loads((ROOT / "signoff" / "tia.limits.toml").read_text())
     extra = list(crossings(limits))
-    out = ROOT / "build" / "crossings"
+    out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     lines = []
     for corner in extra:
@@ -51,13 +73,18 @@ def main():
             if key in spec:
                 lines.append(f"{key} = {spec[key]!r}".replace("'", '"'))
     (out / "crossings.limits.toml").write_text("\n".join(lines) + "\n")
-    rows, results = tempco.run(ROOT / "blocks" / "tia" / "tia.spice", out / "crossings.limits.toml",
-                               ROOT / "blocks" / "tia" / "benches", ["ac", "loop", "tran", "dc", "noise"], out,
-                               jobs=int(sys.argv[1]) if len(sys.argv) > 1 else None, root=ROOT)
+
+    try:
+        print(f"netlist {netlist.resolve()}, commit {commit()}")
+        rows, results = tempco.run(netlist, out / "crossings.limits.toml", ROOT / "blocks" / "tia" / "benches",
+                                   ["ac", "loop", "tran", "dc", "noise"], out, jobs=args.jobs, root=ROOT)
+    except tempco.RunError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
     print(f"{len(extra)} crossings")
     print(tempco.report(rows))
     print(tempco.corner_table(results, "dc"))
-    return 0 if all(row.met for row in rows) else 1
+    return 0 if rows and all(row.met for row in rows) else 1
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import argparse
+import importlib.util
+import math
 import os
 import re
 import shutil
@@ -14,6 +16,7 @@ from olaprimkit.tempco import RunError, simulate
 ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "blocks" / "tia" / "tia.spice"
 SETTINGS = ROOT / "signoff" / "tia.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "tia.spice"
 RECORD = Path(__file__).with_name("local_loop.md")
 
 PM_LIMIT = 45.0
@@ -24,10 +27,15 @@ DEVICES = ("XMA", "XMB", "XMQ1", "XML0", "XML1", "XM2", "XMQ2", "XMF", "XMS1")
 POINTS = ("zero", "full")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
-PARASITICS = (("Y", "VSS", "100f"), ("X1", "VSS", "100f"), ("FB", "IN", "50f"), ("TAIL", "VSS", "300f"))
+ESTIMATES = (("Y", "VSS", 100e-15), ("X1", "VSS", 100e-15), ("FB", "IN", 50e-15), ("TAIL", "VSS", 300e-15))
 PASSIVES = {None: ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
             "low": ("low", "res_low__cap_low")}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# the extracted netlist's reader, shared with the parasitics study
+READER_SPEC = importlib.util.spec_from_file_location("parasitics", Path(__file__).with_name("parasitics.py"))
+reader = importlib.util.module_from_spec(READER_SPEC)
+READER_SPEC.loader.exec_module(reader)
 
 # the benches' start near the operating point, without its comment lines
 NODESET_FILE = ROOT / "blocks" / "tia" / "benches" / "nodeset.spice"
@@ -134,8 +142,23 @@ def instances(text, name="tia"):
     return found
 
 
-def split_cell(text, driver="Y", far="IN", load="YL"):
-    """A copy of the tia subckt, tia_split, with the Cfb units and the gates on Y moved to YL and parasitics added."""
+def subckt_nets(text, name="tia"):
+    """Every net of the subckt, by its upper-case name, in the netlist's own spelling."""
+    lines = subcircuit(text, name)
+    nets = {port.upper(): port for port in lines[0].split()[2:]}
+    for line in lines[1:-1]:
+        parsed = instance(line)
+        if parsed:
+            for node in parsed[1]:
+                nets.setdefault(node.upper(), node)
+    return nets
+
+
+def split_cell(text, wiring, driver="Y", far="IN", load="YL"):
+    """A copy of the tia subckt, tia_split, with the Cfb units and the gates on Y moved to YL.
+
+    The wiring capacitors (net, net, F) are added between their own nets, so one on Y stays on the driver side.
+    """
     lines = subcircuit(text, "tia")
     ports = lines[0].split()[2:]
     out = [" ".join([".subckt", "tia_split", *ports, driver, load])]
@@ -159,11 +182,11 @@ def split_cell(text, driver="Y", far="IN", load="YL"):
         raise RunError(f"no {MIM} between {driver} and {far} in subckt tia")
     if not gates:
         raise RunError(f"no MOS gate on {driver} in subckt tia")
-    missing = {node for pair in PARASITICS for node in pair[:2]} - nodes_seen - {port.upper() for port in ports}
+    missing = {node.upper() for pair in wiring for node in pair[:2]} - nodes_seen - {port.upper() for port in ports}
     if missing:
         raise RunError(f"parasitic nodes {', '.join(sorted(missing))} are not in subckt tia")
 
-    out += [f"cpar_{a.lower()}_{b.lower()} {a} {b} {value}" for a, b, value in PARASITICS]
+    out += [f"cw_{a.lower()}_{b.lower()} {a} {b} {farads:.6g}" for a, b, farads in wiring]
     out.append(".ends tia_split")
     return "\n".join(out) + "\n", caps, gates
 
@@ -179,6 +202,67 @@ def device_models(text, names):
             raise RunError(f"{name} is a {model}, not a MOS")
         models[name] = model.lower()
     return models
+
+
+# parasitics
+
+@dataclass
+class Parasitics:
+    source: str
+    kept: list
+    left: list = field(default_factory=list)
+    absent: list = field(default_factory=list)
+
+
+def femto(capacitors):
+    return sum(farads for _, _, farads in capacitors) * 1e15
+
+
+def estimated():
+    return Parasitics("estimates", list(ESTIMATES))
+
+
+def extracted(path, nets):
+    """The extracted wiring capacitors between nets of the schematic, and those left out because a net is not there.
+
+    nets maps upper-case names to the schematic's spelling, as subckt_nets gives it.
+    """
+    try:
+        pairs = reader.read_extracted(path)
+    except reader.EstimateError as error:
+        raise RunError(f"parasitics: {error}") from None
+    kept, left = [], []
+    for (first, second), farads in sorted(pairs.items()):
+        if not math.isfinite(farads) or farads <= 0:
+            raise RunError(f"parasitics: {path} gives {first} to {second} a capacitance of {farads:g} F")
+        if first in nets and second in nets:
+            kept.append((nets[first], nets[second], farads))
+        else:
+            left.append((first, second, farads))
+    if not kept:
+        raise RunError(f"parasitics: no capacitor of {path} lies between two nets of subckt tia")
+    absent = sorted({net.lower() for first, second, _ in left for net in (first, second) if net not in nets})
+    return Parasitics(str(path), kept, left, absent)
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def describe(found):
+    if found.source == "estimates":
+        return ["parasitics: the estimates, " + ", ".join(f"{a} to {b} {farads * 1e15:g} fF"
+                                                        for a, b, farads in found.kept)]
+    return [f"parasitics: {len(found.kept)} capacitors of {shown(found.source)}, {femto(found.kept):.1f} fF",
+            f"left out: {len(found.left)} capacitors on nets that the schematic does not have, "
+            f"{femto(found.left):.2f} fF"]
+
+
+def load_parasitics(source, text):
+    if isinstance(source, Parasitics):
+        return source
+    return extracted(source, subckt_nets(text))
 
 
 # decks
@@ -318,16 +402,22 @@ def judge(results):
 
 # the study
 
-def study(netlist=NETLIST, settings=SETTINGS, out=ROOT / "build" / "local_loop", jobs=None, devices=DEVICES):
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not on the PATH")
+def read_netlist(netlist):
     try:
-        text = Path(netlist).read_text()
+        return Path(netlist).read_text()
     except OSError as error:
         raise RunError(f"netlist unreadable: {error}") from None
+
+
+def study(netlist=NETLIST, settings=SETTINGS, out=ROOT / "build" / "local_loop", jobs=None, devices=DEVICES,
+          parasitics=EXTRACTED):
+    if shutil.which("ngspice") is None:
+        raise RunError("ngspice is not on the PATH")
+    text = read_netlist(netlist)
+    wiring = load_parasitics(parasitics, text)
     corners = read_corners(settings)
     models = device_models(text, devices)
-    split, _, _ = split_cell(text)
+    split, _, _ = split_cell(text, wiring.kept)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     cell = out / "tia_split.spice"
@@ -402,25 +492,56 @@ def summary(results):
 
 
 def provenance(netlist):
+    files = [str(Path(netlist).resolve()), str(Path(__file__).resolve())]
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", str(Path(netlist).resolve())], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *files], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.splitlines()
     except (OSError, subprocess.CalledProcessError) as error:
         raise RunError(f"no commit to record: {error}") from None
-    note = f", with {Path(netlist).name} changed in the work tree" if changed else ""
+    names = [Path(line[3:]).name for line in changed if line.strip()]
+    note = f", with {' and '.join(names)} changed in the work tree" if names else ""
     return f"Generated by blocks/tia/study/local_loop.py on commit {commit}{note}."
 
 
-def record(results, netlist, lines):
+def between(capacitors, first, second=None):
+    """Total of the capacitors on a net, or between two nets, in fF."""
+    nets = {first.upper(), second.upper()} if second else None
+    return sum(farads for a, b, farads in capacitors
+               if (nets is None and first.upper() in (a.upper(), b.upper())) or {a.upper(), b.upper()} == nets) * 1e15
+
+
+def wiring_text(found):
+    if found.source == "estimates":
+        return ["The cell carries the estimated layout parasitics, chosen with --estimates in place of the "
+                "extracted netlist: " + ", ".join(f"{farads * 1e15:g} fF from {a} to {b}"
+                                                  for a, b, farads in found.kept) + "."]
+    text = [f"The wiring capacitance comes from {shown(found.source)}, the netlist that "
+            "`signoff extract signoff/tia.toml tia` extracts from build/tia.gds. Each of its "
+            f"{len(found.kept)} capacitors between two nets of the schematic ({femto(found.kept):.1f} fF in all) "
+            "is placed between the same two nets of the split cell. A capacitor on Y stays on the driver side Y "
+            "and is not moved to YL with the Cfb units, so the Y to IN wiring closes its path beside the probe "
+            f"and not through it. The {len(found.left)} capacitors that touch a net the schematic does not have "
+            f"({femto(found.left):.2f} fF in all) are left out. Their nets are {', '.join(found.absent)}.", ""]
+    text += ["A total counts every kept capacitor that touches the net, couplings included.", "",
+             "| Capacitance | Estimate of the earlier runs (fF) | Extracted (fF) |", "|---|---|---|"]
+    for first, second, farads in ESTIMATES:
+        if second == "VSS":
+            text.append(f"| total on {first} | {farads * 1e15:g} | {between(found.kept, first):.1f} |")
+        else:
+            text.append(f"| {first} to {second} | {farads * 1e15:g} | {between(found.kept, first, second):.1f} |")
+    return text
+
+
+def record(results, netlist, found, lines):
     text = [provenance(netlist), "", "# Local loop and headroom of the TIA", "",
             "The loop is broken at A1's output Y, between its drivers and the Cfb units with the follower's gate, "
-            "and probed by double injection at the corner's C0 and at 2 pF. The cell carries the estimated layout "
-            "parasitics of 100 fF on Y and on X1, 50 fF from FB to IN and 300 fF on TAIL. Headroom is Vds less "
-            "Vdsat at zero input and at a DC input of 0.5 V over the 100 kHz transimpedance, given as zero / full. "
-            f"The study holds the phase margin to at least {PM_LIMIT:g} deg and every headroom figure to at least "
-            f"{MARGIN_LIMIT:g} mV.", "", *table(results), "", *lines]
+            "and probed by double injection at the corner's C0 and at 2 pF. Headroom is Vds less Vdsat at zero "
+            "input and at a DC input of 0.5 V over the 100 kHz transimpedance, given as zero / full. The study "
+            f"holds the phase margin to at least {PM_LIMIT:g} deg and every headroom figure to at least "
+            f"{MARGIN_LIMIT:g} mV.", "", "## Parasitics", "", *wiring_text(found), "", "## Results", "",
+            *table(results), "", *lines]
     RECORD.write_text("\n".join(text) + "\n")
 
 
@@ -428,17 +549,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="local_loop.py")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--settings", default=str(SETTINGS))
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--parasitics", default=str(EXTRACTED), metavar="PATH",
+                        help="extracted netlist whose wiring capacitors are added")
+    source.add_argument("--estimates", action="store_true", help="add the old estimates instead")
     parser.add_argument("--out", default=str(ROOT / "build" / "local_loop"))
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--record", action="store_true", help=f"write the table to {RECORD.name}")
     args = parser.parse_args(argv)
     try:
-        results = study(args.netlist, args.settings, args.out, args.jobs)
+        text = read_netlist(args.netlist)
+        found = estimated() if args.estimates else extracted(args.parasitics, subckt_nets(text))
+        print("\n".join(describe(found)))
+        results = study(args.netlist, args.settings, args.out, args.jobs, parasitics=found)
         lines, held = summary(results)
         print("\n".join(table(results)))
         print("\n".join(lines))
         if args.record:
-            record(results, args.netlist, lines)
+            record(results, args.netlist, found, lines)
     except RunError as error:
         print(f"local_loop: {error}", file=sys.stderr)
         return 1

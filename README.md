@@ -1,6 +1,6 @@
 # olaprimkit
 
-olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differential pairs, res_xhigh_po resistor arrays and cap_mim_m3_1 capacitor arrays), drawn with `klayout.db` on the kit's own devices and rules, and a low-noise shunt-feedback transimpedance amplifier (TIA) built from them. Every generator call returns the layout, a SPICE subcircuit and the pin list from one description of the cell, so LVS holds layout and netlist to each other. Only the sky130A models and rule decks under `$PDK_ROOT` are used; the sky130A KLayout PCell library is not needed.
+olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differential pairs, single MOS devices, res_xhigh_po resistor arrays and cap_mim_m3_1 capacitor arrays), drawn with `klayout.db` on the kit's own devices and rules, and a low-noise shunt-feedback transimpedance amplifier (TIA) built from them. Every generator call returns the layout, a SPICE subcircuit and the pin list from one description of the cell, so LVS holds layout and netlist to each other. Only the sky130A models and rule decks under `$PDK_ROOT` are used; the sky130A KLayout PCell library is not needed.
 
 ## Tools
 
@@ -19,10 +19,11 @@ olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differe
 
 ## Commands
 
-    make tia     # builds every cell that the TIA uses so far and the schematic's netlist, into build/
-    make test    # installs the package, builds, runs pytest, the own runs and signoff, and prints signoff/pending
+    make tia       # builds every cell of the TIA, the TIA's layout build/tia.gds and the schematic's netlist
+    make tia-pex   # extracts the TIA and prints every bench at tt_27 on the extracted netlist beside the schematic
+    make test      # installs the package, builds, runs pytest, the own runs and signoff, and prints signoff/pending
 
-`make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches that stand in for two gaps of signoff's models (see `blocks/tia/README.md`).
+`make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches on the extracted netlist that stand in for two gaps of signoff's models (see `blocks/tia/README.md`). `make tia-pex` judges nothing. It runs `signoff extract` and `signoff sim` of every bench at tt_27, with and without `--schematic`, and then the parasitics study of `blocks/tia/study/parasitics.py`.
 
 `make tia` writes every cell of the TIA (the Makefile holds their commands) and further sizes of the generators, all listed as cells of `signoff/tia.toml`, so that the whole signoff run signs them off. Four of the TIA's cells:
 
@@ -118,8 +119,8 @@ For the specification's C0 = 10 pF and R2 = 20 kOhm with f1 = 400 MHz the comman
 
 | Folder | Contents |
 |---|---|
-| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tempco.py` (the own libs.tech/ngspice runs), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
-| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `benches/`, and `study/` (the schematic study of the local loop and headroom, which a test runs, and the crossings, run once outside CI) |
+| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
+| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `layout.py` (the floorplan and routing of `build/tia.gds`), `benches/`, and `study/` (the local loop and headroom and the parasitics, which tests run, and the crossings, run once outside CI) |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
 | `tests/cases/` | tests and the inputs the project writes itself |
 | `docs/review.md` | each finding of the design review with the test or run that covers it |
