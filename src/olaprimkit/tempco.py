@@ -83,6 +83,25 @@ def resistor_size(match, line):
     return params["w"], params["l"]
 
 
+def generic_resistors(text):
+    """The netlist with every width-named res_xhigh_po written as the generic device with its w.
+
+    In the libs.tech/ngspice library the width-named subcircuits that Magic's extraction uses go to a base model
+    that ignores the passive corners (a 1.41/6.52 um segment reads 10.75 kOhm at ss_m40_rchigh against 12.34 kOhm
+    for the generic device), so the own runs simulate every res_xhigh_po as the generic device.
+    """
+    out = []
+    for line in text.splitlines():
+        match = RESISTOR.match(line.strip())
+        if match and match.group(5):
+            w, l = resistor_size(match, line)
+            rest = [word for word in match.group(6).split() if not re.match(r"[wl]\s*=", word, re.I)]
+            line = " ".join([match.group(1), match.group(2), match.group(3), match.group(4),
+                             "sky130_fd_pr__res_xhigh_po", f"w={w}", f"l={l}", *rest])
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def resistor_sizes(text):
     sizes = []
     for line in text.splitlines():
@@ -246,6 +265,14 @@ def run(netlist, limits_path, benches, decks, out, jobs=None, corners=None, plai
     for deck in judged:
         if not (Path(benches) / f"{deck}.sp").is_file():
             raise RunError(f"bench {Path(benches) / (deck + '.sp')} is missing")
+
+    # the runs read one copy, so that a fresh extraction during the run cannot change or remove it
+    if not Path(netlist).is_file():
+        raise RunError(f"netlist {netlist} is missing")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    copy = Path(out) / "netlist.spice"
+    copy.write_text(generic_resistors(Path(netlist).read_text()))
+    netlist = copy.resolve()
 
     def one(task):
         corner, deck = task

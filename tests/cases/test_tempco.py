@@ -151,6 +151,13 @@ def test_extracted_resistors_are_read_by_their_width_name(tmp_path):
     assert values["r1"] == values["rR2"]
 
 
+def test_width_named_resistors_become_the_generic_device():
+    text = tempco.generic_resistors("X3 n1 n2 VSS sky130_fd_pr__res_xhigh_po_1p41 l=6.52\n"
+                                    "XR2 n2 B VSS sky130_fd_pr__res_xhigh_po W=0.35 L=13 mult=1 m=1\n")
+    assert text.splitlines() == ["X3 n1 n2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=6.52",
+                                 "XR2 n2 B VSS sky130_fd_pr__res_xhigh_po W=0.35 L=13 mult=1 m=1"]
+
+
 @pytest.mark.parametrize("line", ["X0 A B VSS sky130_fd_pr__res_xhigh_po_wide l=3",
                                   "X0 A B VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85",
                                   "X0 A B VSS sky130_fd_pr__res_xhigh_po l=3"])

@@ -6,6 +6,8 @@ one extracted from build/tia.gds unless another is given.
 """
 
 import argparse
+import hashlib
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -74,9 +76,14 @@ def main(argv=None):
                 lines.append(f"{key} = {spec[key]!r}".replace("'", '"'))
     (out / "crossings.limits.toml").write_text("\n".join(lines) + "\n")
 
+    # run on a copy, because signoff extract rewrites build/extracted/tia.spice while it works
+    copy = out / "netlist.spice"
+    shutil.copyfile(netlist, copy)
+    digest = hashlib.sha256(copy.read_bytes()).hexdigest()[:12]
+
     try:
-        print(f"netlist {netlist.resolve()}, commit {commit()}")
-        rows, results = tempco.run(netlist, out / "crossings.limits.toml", ROOT / "blocks" / "tia" / "benches",
+        print(f"netlist {netlist.resolve()} (sha256 {digest}), commit {commit()}")
+        rows, results = tempco.run(copy, out / "crossings.limits.toml", ROOT / "blocks" / "tia" / "benches",
                                    ["ac", "loop", "tran", "dc", "noise"], out, jobs=args.jobs, root=ROOT)
     except tempco.RunError as error:
         print(f"crossings: {error}", file=sys.stderr)

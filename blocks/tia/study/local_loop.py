@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import importlib.util
 import math
 import os
@@ -212,6 +213,7 @@ class Parasitics:
     kept: list
     left: list = field(default_factory=list)
     absent: list = field(default_factory=list)
+    digest: str = ""
 
 
 def femto(capacitors):
@@ -242,7 +244,8 @@ def extracted(path, nets):
     if not kept:
         raise RunError(f"parasitics: no capacitor of {path} lies between two nets of subckt tia")
     absent = sorted({net.lower() for first, second, _ in left for net in (first, second) if net not in nets})
-    return Parasitics(str(path), kept, left, absent)
+    digest = hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+    return Parasitics(str(path), kept, left, absent, digest)
 
 
 def shown(path):
@@ -517,8 +520,8 @@ def wiring_text(found):
         return ["The cell carries the estimated layout parasitics, chosen with --estimates in place of the "
                 "extracted netlist: " + ", ".join(f"{farads * 1e15:g} fF from {a} to {b}"
                                                   for a, b, farads in found.kept) + "."]
-    text = [f"The wiring capacitance comes from {shown(found.source)}, the netlist that "
-            "`signoff extract signoff/tia.toml tia` extracts from build/tia.gds. Each of its "
+    text = [f"The wiring capacitance comes from {shown(found.source)} (sha256 {found.digest}), the netlist "
+            "that `signoff extract signoff/tia.toml tia` extracts from build/tia.gds. Each of its "
             f"{len(found.kept)} capacitors between two nets of the schematic ({femto(found.kept):.1f} fF in all) "
             "is placed between the same two nets of the split cell. A capacitor on Y stays on the driver side Y "
             "and is not moved to YL with the Cfb units, so the Y to IN wiring closes its path beside the probe "
@@ -538,7 +541,8 @@ def record(results, netlist, found, lines):
     text = [provenance(netlist), "", "# Local loop and headroom of the TIA", "",
             "The loop is broken at A1's output Y, between its drivers and the Cfb units with the follower's gate, "
             "and probed by double injection at the corner's C0 and at 2 pF. Headroom is Vds less Vdsat at zero "
-            "input and at a DC input of 0.5 V over the 100 kHz transimpedance, given as zero / full. The study "
+            "input and at a DC input of 0.5 V over the 100 kHz transimpedance, given as zero / full. These DC "
+            "runs take the schematic without the wiring capacitance, which cannot move them. The study "
             f"holds the phase margin to at least {PM_LIMIT:g} deg and every headroom figure to at least "
             f"{MARGIN_LIMIT:g} mV.", "", "## Parasitics", "", *wiring_text(found), "", "## Results", "",
             *table(results), "", *lines]

@@ -16,16 +16,16 @@ The TIA follows the current-to-voltage converter of Danilov and Polonnikov, "Str
 
 | Part | Devices | Cell of `make tia` |
 |---|---|---|
-| bias core | nfet_01v8 mirror 1:1:2 of 20/0.5 um units (diode NB, start-up sense, feed of the signal bias), an nfet_01v8 of 160/0.5 um with res_xhigh_po 1.41/4 um in its source, and a pfet_01v8 1:1 mirror of 4/2 um units | `nbias`, `rbias`, `pcore`; the 160/0.5 um device is not yet a primitive |
-| start-up | pfet_01v8 0.42/20 um pulling SU up, nfet_01v8 1/0.5 um from PB to NB with its gate on SU | not yet primitives |
-| reference | pfet_01v8 32/2 um with its gate on PF, the core's PB filtered by four res_xhigh_po 0.35/13 um segments and 4 x 25 x 25 um of cap_mim_m3_1 to VDD; res_xhigh_po 2.85/3 um and 2 x 15 x 15 um of cap_mim_m3_1 from REF to VSS | `rfilt`, `cfilt`, `rref`, `cref`; the source device is not yet a primitive |
+| bias core | nfet_01v8 mirror 1:1:2 of 20/0.5 um units (diode NB, start-up sense, feed of the signal bias), an nfet_01v8 of 160/0.5 um with res_xhigh_po 1.41/4 um in its source, and a pfet_01v8 1:1 mirror of 4/2 um units | `nbias`, `nmult`, `rbias`, `pcore` |
+| start-up | pfet_01v8 0.42/20 um pulling SU up, nfet_01v8 1/0.5 um from PB to NB with its gate on SU, neither with dummies | `supull`, `sukick` |
+| reference | pfet_01v8 32/2 um with its gate on PF, the core's PB filtered by four res_xhigh_po 0.35/13 um segments and 4 x 25 x 25 um of cap_mim_m3_1 to VDD; res_xhigh_po 2.85/3 um and 2 x 15 x 15 um of cap_mim_m3_1 from REF to VSS | `psource`, `rfilt`, `cfilt`, `rref`, `cref` |
 | signal bias | pfet_01v8 mirror 1:6:18:1 of 20/0.5 um units (diode PB2, tail, second-stage load, sink feed) | `pbias` |
 | input pair | pfet_01v8, 400/0.5 um a side in 8 fingers, common centroid, n-well on TAIL | `inpair` |
 | first-stage load | nfet_01v8 1:1 mirror, 12/1.5 um a side | `nload` |
-| second stage | nfet_01v8 96/0.5 um in 24 fingers, load 360/0.5 um from `pbias` | second-stage device not yet a primitive |
+| second stage | nfet_01v8 96/0.5 um in 24 fingers, load 360/0.5 um from `pbias` | `nstage2` |
 | Miller capacitor | cap_mim_m3_1, 17 x 17 um, top plate on Y | `ccomp` |
 | Cfb | cap_mim_m3_1, 6 units of 8.615 x 8.615 um, top plate on Y | `cfb` |
-| follower | nfet_01v8 200/0.5 um in 16 fingers, sink 48/1 um from a 1:3 mirror fed by `pbias` | follower not yet a primitive, `fsink` |
+| follower | nfet_01v8 200/0.5 um in 16 fingers, sink 48/1 um from a 1:3 mirror fed by `pbias` | `nfollow`, `fsink` |
 | R2 | res_xhigh_po, two strings of four 1.41/6.52 um segments, 19.35 kOhm at tt and 27 C | `r2` |
 
 The bias core is a beta multiplier whose nfets run in weak inversion. The 160/0.5 um device is eight times the diode, so the core current is I0 = n kT/q ln 8 / R_b, about 12 uA at tt and 27 C. It does not follow VDD to first order, rises in proportion to absolute temperature and falls with sheet resistance. The core's pfets run in strong inversion, so that the reference source, which mirrors them eight times, has a small transconductance and adds little noise.
@@ -40,9 +40,53 @@ A self-biased core also has a state with no current. While the core is dead, the
 
 A1's second stage and Miller capacitor are sized for the local loop that A1 forms with Cfb (see Local loop and headroom). The first-stage load is 12/1.5 um a side, against 8/1 um on the first schematic, because its 1/f noise dominates A1's share at 1 MHz. Its two devices give 0.60 and 0.58 pA/rtHz at tt_27, against 0.86 and 0.83 pA/rtHz on the first schematic (per-device contributions of `.noise` at 1 MHz, rerun once with the combined library on the schematic of commit 8299186), at the price of about 4 deg of local phase margin at C0 = 2 pF in a scratch comparison at tt_27.
 
-Dummy fingers and segments of the cells are in the schematic too.
+Every MOS device sits in the guard ring of its own cell, so the single devices are drawn by `olaprim mos`. Dummy fingers and segments of the cells are in the schematic too, with the dummies of the single devices on their source nets (RS for `nmult`, OUT for `nfollow`). The start-up devices are matched to nothing and carry no dummies.
 
 `tia.sch` was typed out by `draw_schematic.py` from the design netlist and then opened and saved in xschem, which leaves it unchanged; a test holds the two to each other. `tia.spice` is xschem's export (`make tia-schematic`), and signoff's rebuilt check holds the committed copy to a fresh export.
+
+## Layout
+
+`layout.py` places the cells that `make tia` draws and routes them into `build/tia.gds`, with VDD, VSS, IN, OUT and FB labelled on met3 in the top cell. The MOS and resistor cells stand in one column, right-aligned at x = 44.8 um, and the four MIM arrays stand in a second column beyond a routing channel. Each net has one vertical met3 trunk in the channel. Every met2 bus of a cell runs straight on into the channel and drops onto its trunk through via2, and each guard ring is taken out at its lower corner on the channel side through a via and a met2 stub. The arrays reach the channel on met4, the top plate from its bus on the channel side and the bottom plate from its lower tab, which is carried on met3 below the top plate's bus. No routing crosses an array, and a test holds the top cell's met3 and met4 out of every array's outline.
+
+| Height (um) | Cell column | Beyond the channel |
+|---|---|---|
+| 242 to 259 | `pbias` | |
+| 227 to 240 | `fsink` | |
+| 207 to 225 | `nfollow` | |
+| 196 to 205 | `nstage2` | `ccomp` (198 to 218) |
+| 185 to 194 | `nload` | |
+| 169 to 183 | `r2` | `cfb` (171 to 192) |
+| 110 to 167 | `inpair` | |
+| 97 to 108 | `rref` | `cref` (90 to 108) |
+| 88 to 95 | `psource` | |
+| 65 to 86 | `rfilt` | |
+| 52 to 63 | `nbias` | `cfilt` (18 to 72) |
+| 42 to 50 | `pcore` | |
+| 30 to 40 | `nmult` | |
+| 16 to 28 | `rbias` | |
+| 8 to 14 | `sukick` | |
+| 0 to 6 | `supull` | |
+
+The channel runs from x = 46.3 um to 64.3 um, with these tracks from the cell column outwards: VDD and VSS (2 um wide), then PB2, TAIL, NS, OUT, FB and PB, NB, RS and DA, SU and X1, PF and Y, a second VSS trunk, REF and IN (0.5 um wide). Nets that share a track do not overlap in height. VDD, VSS, OUT and FB run on to the top edge, where their ports are labelled, and IN is labelled on its own trunk.
+
+The input node is kept small and quiet. R2's IN bus at the bottom of `r2`, the pair's gate bus at the top of `inpair` and the bottom plate of `cfb` lie within 5 um of height, so the IN trunk is 4.9 um long. It has the track next to the arrays, with REF and the second VSS trunk beside it, and FB is five tracks away. Y and X1 join the second stage, the load, the follower and the two arrays beside them, and their trunks are 65.7 um and 39.3 um long.
+
+The block's bounding box is 118.6 x 262.9 um, 31,173 um2, which is signoff's area figure, against 50,000 um2 of the stretch row. Much of the box to the right of the channel is empty, because the arrays sit beside the cells that they serve.
+
+### Parasitics
+
+`signoff/tia.toml` extracts the TIA with `parasitics = "c"`, the default, so wiring capacitance is kept and wiring resistance is not. The nodes that set the response (IN, Y, X1 and the high side of R2) have impedances of kOhm and more, while the longest signal trunk (TAIL, 146 um of 0.5 um met3) has a few ohm. The largest supply current, about 1.2 mA, crosses at most 263 um of 2 um met3 trunk. With `parasitics = "rc"` Magic's extraction held 21,213 resistors, and a trial of `signoff sim` at tt_27 on {RUN} moved the transimpedance from 19.351 to 19.411 kOhm, the bandwidth from 10.45 to 10.63 MHz and V_Q from 219.98 to 222.17 mV, against the run with "c". These shifts are far inside every limit, while each corner's simulation would take far longer.
+
+`study/parasitics.py` estimates the wiring capacitance of IN, Y and X1 and the coupling from FB to IN from the drawn geometry and sets it beside the extracted netlist. It takes every net's shapes from a KLayout connectivity run of `build/tia.gds` and applies the unit capacitances of the extraction rules in the kit's Magic technology file (area and perimeter to the substrate, overlap and fringe between two nets' conductors with no third layer between them, and sidewall coupling within 2 um), without Magic's shielding corrections. `tests/cases/test_parasitics.py` holds the two within a factor of 1.5 either way and the coupling below 30 fF, and checks the model against hand values for two parallel wires and a plate over a wire. The run of `make tia-pex` on {RUN} gave:
+
+| Figure | Estimate (fF) | Extracted (fF) | Extracted / estimate |
+|---|---|---|---|
+| total on IN | 68.4 | 89.4 | 1.31 |
+| total on Y | 141.7 | 163.1 | 1.15 |
+| total on X1 | 102.9 | 114.3 | 1.11 |
+| FB to IN | 4.0 | 3.9 | 0.99 |
+
+Of the 89 fF on IN, 27 fF lies across Cfb (the array's met4 over its own bottom plate, so it adds 3% to Cfb), 18 fF goes to TAIL and 15 fF to DA inside the pair, and 19 fF to VSS. Most of the 3.9 fF from FB to IN lies inside `r2`, whose A and B buses run side by side below the segments, 0.3 um apart (about 2.2 fF by the sidewall rule alone).
 
 ## Benches
 
