@@ -104,15 +104,17 @@ Every bench uses `{vdd}`, `{c0}`, `{cl}` and `{istep}` from the corner, and none
 
 ## Local loop and headroom
 
-A1 and Cfb form a loop inside the R2 loop, which the extracted netlist cannot probe. `study/local_loop.py` breaks it on the schematic at Y, with the Cfb units and the follower's gate on the far side, adds 100 fF on Y and on X1, 50 fF from FB to IN and 300 fF on TAIL as estimated layout parasitics, and reads its phase margin by double injection at the corner's C0 and at 2 pF. It also prints Vds - Vdsat of every device of A1, the follower and its sink at zero input and at 0.5 V over the 100 kHz transimpedance drawn out of IN. `tests/cases/test_local_loop.py` runs it at every corner of `signoff/tia.toml` with signoff's model library and holds the phase margin to 45 deg and every device to 50 mV. `study/local_loop.md` records a run.
+A1 and Cfb form a loop inside the R2 loop, which the extracted netlist cannot probe. `study/local_loop.py` breaks it on the schematic at Y, with the Cfb units and the follower's gate on the far side, and reads its phase margin by double injection at the corner's C0 and at 2 pF. The split cell carries every wiring capacitor of the extracted netlist between two nets that the schematic has, each between the same two nets, with those on Y kept on the driver side. Capacitors on the nets that the schematic does not name (the inner nodes of R2 and of the reference filter) are left out. The study also prints Vds - Vdsat of every device of A1, the follower and its sink at zero input and at 0.5 V over the 100 kHz transimpedance drawn out of IN. `tests/cases/test_local_loop.py` runs it at every corner of `signoff/tia.toml` with signoff's model library and holds the phase margin to 45 deg and every device to 50 mV. `study/local_loop.md` records a run.
 
-The second stage carries 360 uA, three times the tail current, and the Miller capacitor is 17 x 17 um. The worst local phase margin is 47.0 deg at ss_85_rclow with C0 = 2 pF, and 54.0 deg there at 10 pF, against 13 deg (7 deg with the parasitics) on the first schematic. The least headroom is 100 mV on the follower's sink at ff_m40 and zero input, and 123 mV on the second-stage load at ss_85_rclow and full scale.
+The second stage carries 360 uA, three times the tail current, and the Miller capacitor is 17 x 17 um. In the run recorded in `study/local_loop.md` (commit fd0314d, with the capacitances of the extracted netlist of that commit's layout) the worst local phase margin is 49.1 deg at ss_85_rclow with C0 = 2 pF. The same study with the earlier estimates (100 fF on Y and on X1, 50 fF from FB to IN and 300 fF on TAIL) gave 47.0 deg there, against 13 deg (7 deg with those estimates) on the first schematic. The extracted netlist holds 163 fF on Y, 114 fF on X1, 282 fF on TAIL and 3.9 fF from FB to IN, and 11 fF on the unnamed nets was left out. The least headroom is 100 mV on the follower's sink at ff_m40 and zero input, and 123 mV on the second-stage load at ss_85_rclow and full scale.
 
 ## Own runs
 
-`make tia-tempco` is the own run that stands in for two gaps of signoff's library. It runs the ac, loop, tran, dc and noise benches with the kit's libs.tech/ngspice models, in which res_xhigh_po keeps its temperature coefficient, at all thirteen corners and holds every binding row to its limit. A second run puts a plain resistor of equal value in place of every res_xhigh_po, so that R2 and the bias and reference resistors make their thermal noise, and holds the noise bench without its added term to 2.5 pA/rtHz. Both runs load only the corner's own files of nfet_01v8 and pfet_01v8, the non-FET parameters and the r+c files, which took about 3 s to load where the whole library took about 28 s (one operating point of the TIA at tt, timed once on this machine with the design netlist that became commit a5ceaa6). A test holds that library's operating point to the whole library's.
+`make tia-tempco` is the own run that stands in for two gaps of signoff's library. It extracts the TIA and runs the ac, loop, tran, dc and noise benches on the extracted netlist with the kit's libs.tech/ngspice models, in which res_xhigh_po keeps its temperature coefficient, at all thirteen corners and holds every binding row to its limit. A second run puts a plain resistor of equal value in place of every res_xhigh_po, so that R2 and the bias and reference resistors make their thermal noise, and holds the noise bench without its added term to 2.5 pA/rtHz. Both runs load only the corner's own files of nfet_01v8 and pfet_01v8, the non-FET parameters and the r+c files, which took about 3 s to load where the whole library took about 28 s (one operating point of the TIA at tt, timed once on this machine with the design netlist that became commit a5ceaa6). A test holds that library's operating point to the whole library's.
 
-On the schematic of commit 8299186 the first run met every row. Its worst figures were 17.88 kOhm at ff_85, 6.77 MHz at ss_m40_rchigh, 164.1 ns at ss_m40_rchigh, 1.81 pA/rtHz at ff_85_rclow, 1.293 mA at ff_85_rclow and 68.9 deg at ss_85_rclow. The supply current there is 0.10 mA above signoff's figure at the same corner, because the core's res_xhigh_po loses resistance when hot. The plain-resistor run gave 2.02 pA/rtHz at ff_85_rclow, where the reference resistor, the filter resistor and the core resistor add their thermal noise to R2's.
+Magic names each extracted res_xhigh_po by its width (`sky130_fd_pr__res_xhigh_po_1p41`), and in the libs.tech/ngspice library these names go to a base model that ignores the passive corners. A 1.41/6.52 um segment reads 10.75 kOhm there at ss_m40_rchigh, against 12.34 kOhm for the generic device (one operating point each, run once with the corner library of the own run). The own runs therefore read a copy of the netlist in which every res_xhigh_po is the generic device with its width, and `tests/cases/test_tempco.py` holds that rewriting.
+
+On the extracted netlist of commit 334d664 the first run met every row. Its worst figures were 17.88 kOhm at ff_85, 6.63 MHz at ss_m40_rchigh, 172.0 ns at ss_m40_rchigh, 1.82 pA/rtHz at ff_85_rclow, 1.293 mA at ff_85_rclow and 69.0 deg at ss_85_rclow. On the schematic of commit 8299186 the same run gave 6.77 MHz, 164.1 ns and 1.81 pA/rtHz, with equal transimpedance, supply current and phase margin to the digits shown. The supply current is 0.10 mA above signoff's figure at the same corner, because the core's res_xhigh_po loses resistance when hot. The plain-resistor run gave 2.02 pA/rtHz at ff_85_rclow on both netlists, where the reference resistor, the filter resistor and the core resistor add their thermal noise to R2's.
 
 ## Crossings
 
@@ -120,7 +122,7 @@ On the schematic of commit 8299186 the first run met every row. Its worst figure
 
 ## DC budget
 
-The figures below are from `make tia-tempco` on the schematic of commit 8299186 (libs.tech/ngspice models, `build/tempco/dc_table.md`). V_Q is `vout` at zero input, the swing is the output step at the 20 uA full-scale input, and A1 out is A1's output at full scale. The headroom of every device is in `study/local_loop.md`.
+The figures below are from `make tia-tempco` on the extracted netlist of commit 334d664 (libs.tech/ngspice models, `build/tempco/dc_table.md`). They equal those of the same run on the schematic of commit 8299186 to the digits shown, because the wiring capacitance does not move an operating point. V_Q is `vout` at zero input, the swing is the output step at the 20 uA full-scale input, and A1 out is A1's output at full scale. The headroom of every device is in `study/local_loop.md`.
 
 | Corner | Idd at 0 / full scale (mA) | V_Q (mV) | Swing (mV) | A1 out (mV) |
 |---|---|---|---|---|
