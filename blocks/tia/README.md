@@ -75,9 +75,9 @@ The block's bounding box is 118.6 x 262.9 um, 31,173 um2, which is signoff's are
 
 ### Parasitics
 
-`signoff/tia.toml` extracts the TIA with `parasitics = "c"`, the default, so wiring capacitance is kept and wiring resistance is not. The nodes that set the response (IN, Y, X1 and the high side of R2) have impedances of kOhm and more, while the longest signal trunk (TAIL, 146 um of 0.5 um met3) has a few ohm. The largest supply current, about 1.2 mA, crosses at most 263 um of 2 um met3 trunk. With `parasitics = "rc"` Magic's extraction held 21,213 resistors, and a trial of `signoff sim` at tt_27 on {RUN} moved the transimpedance from 19.351 to 19.411 kOhm, the bandwidth from 10.45 to 10.63 MHz and V_Q from 219.98 to 222.17 mV, against the run with "c". These shifts are far inside every limit, while each corner's simulation would take far longer.
+`signoff/tia.toml` extracts the TIA with `parasitics = "c"`, the default, so wiring capacitance is kept and wiring resistance is not. The nodes that set the response (IN, Y, X1 and the high side of R2) have impedances of kOhm and more, while the longest signal trunk (TAIL, 146 um of 0.5 um met3, about 290 squares) has some 14 Ohm at the kit's 0.047 Ohm/sq. The supply current of about 1.2 mA crosses at most 263 um of 2 um met3 trunk, about 6 Ohm. A trial with `parasitics = "rc"` (a copy of `signoff/tia.toml` changed in that key alone, `signoff sim` at tt_27 on commit 0ad5582, whose schematic and layout are those of commit ec6394b below) gave an extracted netlist of 21,213 resistors, 9,505 of them above 1 MOhm on VSS, VDD, TAIL and PF, which no drawn metal path has. Against the same runs with "c" it moved the transimpedance from 19.351 to 19.411 kOhm, the bandwidth from 10.45 to 10.63 MHz, V_Q from 219.98 to 222.17 mV, settling at 10 pF from 106.05 to 107.94 ns and the phase margin from 71.86 to 71.77 deg, and it doubled `gain_drop` from 1.46 to 2.89 dB. Its tran bench took 1111 s at that one corner. The "c" extraction is kept, because those large resistors make the "rc" netlist's DC figures doubtful, and the `gain_drop` difference was not traced further.
 
-`study/parasitics.py` estimates the wiring capacitance of IN, Y and X1 and the coupling from FB to IN from the drawn geometry and sets it beside the extracted netlist. It takes every net's shapes from a KLayout connectivity run of `build/tia.gds` and applies the unit capacitances of the extraction rules in the kit's Magic technology file (area and perimeter to the substrate, overlap and fringe between two nets' conductors with no third layer between them, and sidewall coupling within 2 um), without Magic's shielding corrections. `tests/cases/test_parasitics.py` holds the two within a factor of 1.5 either way and the coupling below 30 fF, and checks the model against hand values for two parallel wires and a plate over a wire. The run of `make tia-pex` on {RUN} gave:
+`study/parasitics.py` estimates the wiring capacitance of IN, Y and X1 and the coupling from FB to IN from the drawn geometry and sets it beside the extracted netlist. It takes every net's shapes from a KLayout connectivity run of `build/tia.gds` and applies the unit capacitances of the extraction rules in the kit's Magic technology file (area and perimeter to the substrate, overlap and fringe between two nets' conductors with no third layer between them, and sidewall coupling within 2 um), without Magic's shielding corrections. `tests/cases/test_parasitics.py` holds the two within a factor of 1.5 either way and the coupling below 30 fF, and checks the model against hand values for two parallel wires and a plate over a wire. The run of `make tia-pex` on commit 0ad5582 gave:
 
 | Figure | Estimate (fF) | Extracted (fF) | Extracted / estimate |
 |---|---|---|---|
@@ -87,6 +87,30 @@ The block's bounding box is 118.6 x 262.9 um, 31,173 um2, which is signoff's are
 | FB to IN | 4.0 | 3.9 | 0.99 |
 
 Of the 89 fF on IN, 27 fF lies across Cfb (the array's met4 over its own bottom plate, so it adds 3% to Cfb), 18 fF goes to TAIL and 15 fF to DA inside the pair, and 19 fF to VSS. Most of the 3.9 fF from FB to IN lies inside `r2`, whose A and B buses run side by side below the segments, 0.3 um apart (about 2.2 fF by the sidewall rule alone).
+
+## Rows after extraction
+
+The whole run `signoff run signoff/tia.toml` on commit ec6394b ended `SIGNOFF PASS`, with the TIA clean in the KLayout deck and Magic's full rules, LVS matching 68 devices and 5 ports, and every row simulated on the extracted netlist at every corner. The schematic's figures are from `signoff sim signoff/tia.toml BENCH --schematic` of every bench at every corner, on commit 334d664 for ac, noise, loop, dc, psrr and startup and on commit ec6394b for tran (the two commits differ only in this file).
+
+| Row | Limit | Extracted, worst | Corner | Schematic, worst | Corner |
+|---|---|---|---|---|---|
+| transimpedance | 15 to 25 kOhm | 19.329 | ff_85 | 19.329 | ff_85 |
+| bandwidth | at least 5 MHz | 7.445 | ff_m40_rchigh | 7.633 | ss_m40_rchigh |
+| settling | at most 300 ns | 150.7 | ff_m40_rchigh | 142.8 | ss_m40_rchigh |
+| noise | at most 2.5 pA/rtHz | 1.753 | ff_85_rclow | 1.745 | ff_85_rclow |
+| supply_current | at most 1.5 mA | 1.197 | ff_85_rclow | 1.190 | ff_85_rclow |
+| phase_margin | at least 50 deg | 69.10 | ss_85_rclow | 68.92 | ss_85_rclow |
+| settling_c0_range | at most 300 ns | 190.8 | sf_m40_rchigh, 2 pF | 190.2 | sf_m40_rchigh, 20 pF |
+| overshoot_c0_range | at most 15% | 11.18 | ss_85_rclow, 20 pF | 11.15 | ss_85_rclow, 20 pF |
+| gain_drop | at most 6 dB | 3.814 | ss_85_rclow | 3.941 | ss_85_rclow |
+| startup | at most 10 us | 7.526 | ss_m40_rchigh | 7.364 | sf_m40_rchigh |
+| transimpedance_passives (stretch) | 15 to 25 kOhm | 16.436 | ff_85_rclow | 16.436 | ff_85_rclow |
+| psrr (stretch) | at least 30 dB | 36.79 | ss_m40_rchigh | 41.10 | ss_85_rclow |
+| overshoot_c0_20p (stretch) | at most 15% | 11.18 | ss_85_rclow | 11.15 | ss_85_rclow |
+| area (stretch) | at most 50,000 um2 | 31,173 | bounding box | | |
+| offset_sigma (stretch) | none | 7.74 mV | tt_27, 30 samples | 6.78 mV | tt_27, 30 samples |
+
+Every binding row and every project row is met after extraction. The wiring slows the loop a little (bandwidth down 2.5%, settling up 5.5% at the worst corners). PSRR falls by 4.3 dB, and the extracted netlist holds 50 fF from VDD to Y and 15 fF from VDD to TAIL, but which capacitor costs the PSRR was not studied. The offset sigma rises from 6.78 to 7.74 mV, which was not studied either. The planted fault `startup_removed` removes the start-up device from the layout as well as the schematic, and the same run shows it caught by the startup row.
 
 ## Benches
 
