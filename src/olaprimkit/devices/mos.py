@@ -263,3 +263,12 @@ def spice_device(name, drain, gate, source, bulk, dev, w, l, fingers):
     model = tech.DEVICES[dev]["model"]
     return (f"X{name} {drain} {gate} {source} {bulk} {model} "
             f"L={um_text(l)} W={um_text(w * fingers)} nf={fingers}\n")
+
+
+def dummy_devices(left, right, dummies, dev, w, l):
+    """Netlist lines of the dummy fingers, each end's shorted to the net of that end of the row."""
+    ends = {}
+    for net in (left, right):
+        ends[net] = ends.get(net, 0) + dummies
+    return [spice_device(f"DUM{net}", net, net, net, "B", dev, w, l, count)
+            for net, count in sorted(ends.items()) if count]

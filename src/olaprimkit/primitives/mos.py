@@ -2,7 +2,7 @@
 
 from .. import params, tech
 from ..cell import Drawing, finish
-from ..devices.mos import MOS_DEVICES, draw_row, spice_device
+from ..devices.mos import MOS_DEVICES, draw_row, dummy_devices, spice_device
 from .frame import check_tap_reach, enclose, subckt
 
 
@@ -41,12 +41,7 @@ def mos(dev="nfet_01v8", w=2.0, l=0.5, fingers=2, dummies=1, guard=None, name="m
     pins = enclose(drawing, guard, row)
 
     lines = [spice_device("M", "D", "G", "S", "B", dev, w_nm, l_nm, fingers)]
-    ends = {}
-    for net in (left[0], right[0]):
-        ends[net] = ends.get(net, 0) + dummies
-    for net, count in sorted(ends.items()):
-        if count:
-            lines.append(spice_device(f"DUM{net}", net, net, net, "B", dev, w_nm, l_nm, count))
+    lines += dummy_devices(left[0], right[0], dummies, dev, w_nm, l_nm)
     ports = ["D", "G", "S", "B"]
     spice = subckt(name, ports, lines, command)
     ordered = sorted(pins, key=lambda p: ports.index(p.name))
