@@ -142,7 +142,7 @@ On the extracted netlist of commit 334d664 the first run met every row. Its wors
 
 ## Crossings
 
-`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, and `study/crossings.md` records the run. On the schematic of commit 8299186 every binding row was met at all of them. The crossing sf_m40_rchigh once stopped the operating point of the first schematic, so the benches start from a nodeset of every bias, reference and amplifier node and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner. The nodeset is one file, `benches/nodeset.spice`, which the benches include as `$ROOT/blocks/tia/benches/nodeset.spice`. signoff reads `$ROOT` as the project's root, and the own runs of `make tia-tempco` write the root in its place.
+`study/crossings.py` runs the benches once, outside CI, at the 32 crossings of process, temperature and passives that the specification's corners leave out, on the extracted netlist with the models of the own run, and `study/crossings.md` records the run. On the extracted netlist of commit ec6394b every binding row was met at all of them, as on the schematic of commit 8299186. The worst figures were 15.2 kOhm and 1.303 mA at fs_85_rclow, 6.60 MHz and 169.5 ns at fs_m40_rchigh, 1.90 pA/rtHz at fs_85_rclow and 68.5 deg at sf_27_rclow. The crossing sf_m40_rchigh once stopped the operating point of the first schematic, so the benches start from a nodeset of every bias, reference and amplifier node and `signoff/tia.toml` lists sf_m40_rchigh as a fourteenth corner. The nodeset is one file, `benches/nodeset.spice`, which the benches include as `$ROOT/blocks/tia/benches/nodeset.spice`. signoff reads `$ROOT` as the project's root, and the own runs of `make tia-tempco` write the root in its place.
 
 ## DC budget
 
