@@ -75,7 +75,7 @@ The block's bounding box is 118.6 x 262.9 um, 31,173 um2, which is signoff's are
 
 ### Parasitics
 
-`signoff/tia.toml` extracts the TIA with `parasitics = "c"`, the default, so wiring capacitance is kept and wiring resistance is not. The nodes that set the response (IN, Y, X1 and the high side of R2) have impedances of kOhm and more, while the longest signal trunk (TAIL, 146 um of 0.5 um met3, about 290 squares) has some 14 Ohm at the kit's 0.047 Ohm/sq. The supply current of about 1.2 mA crosses at most 263 um of 2 um met3 trunk, about 6 Ohm. A trial with `parasitics = "rc"` (a copy of `signoff/tia.toml` changed in that key alone, `signoff sim` at tt_27 on commit 0ad5582, whose schematic and layout are those of commit ec6394b below) gave an extracted netlist of 21,213 resistors, 9,505 of them above 1 MOhm on VSS, VDD, TAIL and PF, which no drawn metal path has. Against the same runs with "c" it moved the transimpedance from 19.351 to 19.411 kOhm, the bandwidth from 10.45 to 10.63 MHz, V_Q from 219.98 to 222.17 mV, settling at 10 pF from 106.05 to 107.94 ns and the phase margin from 71.86 to 71.77 deg, and it doubled `gain_drop` from 1.46 to 2.89 dB. Its tran bench took 1111 s at that one corner. The "c" extraction is kept, because those large resistors make the "rc" netlist's DC figures doubtful, and the `gain_drop` difference was not traced further.
+`signoff/tia.toml` extracts the TIA with `parasitics = "c"`, the default, so wiring capacitance is kept and wiring resistance is not. The nodes that set the response (IN, Y, X1 and the high side of R2) have impedances of kOhm and more, while the longest signal trunk (TAIL, 146 um of 0.5 um met3, about 290 squares) has some 14 Ohm at the kit's 0.047 Ohm/sq. The supply current of about 1.2 mA crosses at most 263 um of 2 um met3 trunk, about 6 Ohm. A trial with `parasitics = "rc"` (a copy of `signoff/tia.toml` changed in that key alone, `signoff sim` at tt_27 on commit 0ad5582, whose schematic and layout are those of commit ec6394b below) gave an extracted netlist of 21,213 resistors, 9,505 of them above 1 MOhm on VSS, VDD, TAIL and PF, which no drawn metal path has. Magic's extraction rules give the wells and the substrate a sheet resistance (950 kOhm/sq for nwell, 4.4 MOhm/sq for pwell), which may account for them, but this was not traced. Against the same runs with "c" it moved the transimpedance from 19.351 to 19.411 kOhm, the bandwidth from 10.45 to 10.63 MHz, V_Q from 219.98 to 222.17 mV, settling at 10 pF from 106.05 to 107.94 ns and the phase margin from 71.86 to 71.77 deg, and it doubled `gain_drop` from 1.46 to 2.89 dB. Its tran bench took 1111 s at that one corner. The "c" extraction is kept, because those large resistors make the "rc" netlist's DC figures doubtful, and the `gain_drop` difference was not traced further.
 
 `study/parasitics.py` estimates the wiring capacitance of IN, Y and X1 and the coupling from FB to IN from the drawn geometry and sets it beside the extracted netlist. It takes every net's shapes from a KLayout connectivity run of `build/tia.gds` and applies the unit capacitances of the extraction rules in the kit's Magic technology file (area and perimeter to the substrate, overlap and fringe between two nets' conductors with no third layer between them, and sidewall coupling within 2 um), without Magic's shielding corrections. `tests/cases/test_parasitics.py` holds the two within a factor of 1.5 either way and the coupling below 30 fF, and checks the model against hand values for two parallel wires and a plate over a wire. The run of `make tia-pex` on commit 0ad5582 gave:
 
