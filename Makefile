@@ -11,10 +11,14 @@ TIA_CELLS := build/nbias.gds build/pcore.gds build/rbias.gds build/rfilt.gds bui
 SIZE_CELLS := build/mirror_1x4.gds build/mirror_1x1.gds build/mirror_1x2x4.gds build/pair_interdig.gds build/pair_w50.gds \
 	build/resarray_example.gds build/caparray_example.gds build/mos_nfet.gds build/mos_pfet_odd.gds
 
+# cells without a MOS device, which the tap-ring check does not take
+PASSIVE_CELLS := build/rbias.gds build/rfilt.gds build/cfilt.gds build/rref.gds build/cref.gds build/ccomp.gds \
+	build/cfb.gds build/r2.gds build/resarray_example.gds build/caparray_example.gds
+
 # a cell is rebuilt when the package or its command here changes
 CELL_SOURCES := $(OLAPRIM) Makefile $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
 
-.PHONY: all tia install test pytest signoff bench clean tia-schematic tia-tempco tia-pex
+.PHONY: all tia install test pytest tapring signoff bench clean tia-schematic tia-tempco tia-pex
 
 all: tia
 
@@ -147,10 +151,16 @@ build/caparray_example.gds: $(CELL_SOURCES)
 pytest: $(OLAPRIM) tia
 	$(BIN)/python -m pytest -q
 
+# every MOS device of every cell and of the TIA in a closed guard ring of its own
+tapring: tia
+	@for gds in $(filter-out $(PASSIVE_CELLS),$(TIA_CELLS) $(SIZE_CELLS)) build/tia.gds; do \
+		$(OLAPRIM) tapring $$gds || exit 1; \
+	done
+
 signoff: tia
 	signoff run signoff/tia.toml
 
-test: tia pytest tia-tempco signoff
+test: tia pytest tapring tia-tempco signoff
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

@@ -6,6 +6,7 @@ from .primitives.mos import mos
 from .primitives.pair import pair
 from .primitives.resarray import resarray
 from .sizing import size_tia
+from .tapring import check_taprings
 
-__all__ = ["caparray", "mirror", "mos", "pair", "resarray", "size_tia"]
+__all__ = ["caparray", "check_taprings", "mirror", "mos", "pair", "resarray", "size_tia"]
 __version__ = "0.1.0"

@@ -8,6 +8,7 @@ import sys
 
 from . import check as check_module
 from . import sizing
+from . import tapring as tapring_module
 from .params import ParameterError
 from .primitives import caparray as caparray_module
 from .primitives import mirror as mirror_module
@@ -17,7 +18,7 @@ from .primitives import resarray as resarray_module
 from .units import ValueFormatError, parse, parse_length_um
 
 # the command's option for a parameter of the API, where the two differ
-OPTIONS = {"name": "-o"}
+OPTIONS = {"name": "-o", "gds": "tapring"}
 
 
 class Refusal(Exception):
@@ -281,6 +282,9 @@ def build_parser():
     check = commands.add_parser("check", help="signoff DRC, LVS and extraction of one cell")
     check.add_argument("gds")
 
+    tapring = commands.add_parser("tapring", help="every MOS diffusion in a closed guard ring of its own")
+    tapring.add_argument("gds")
+
     size = commands.add_parser("size", help="sizing of a block from the paper's equations")
     size.add_argument("block")
     size.add_argument("--c0", required=True, help="sensor capacitance")
@@ -303,9 +307,13 @@ def main(argv=None):
     try:
         args = parser.parse_args(argv)
         if args.command is None:
-            raise Refusal("a command is needed: " + ", ".join(sorted(BUILDERS) + ["check"]))
+            raise Refusal("a command is needed: " + ", ".join(sorted(BUILDERS) + ["check", "tapring"]))
         if args.command == "check":
             return check_module.run(args.gds)
+        if args.command == "tapring":
+            rings = tapring_module.check_taprings(args.gds)
+            print("\n".join(rings.lines()))
+            return 0 if rings.passed else 1
         if args.command == "size":
             report = size_report(_size(args, argv))
         else:

@@ -21,7 +21,8 @@ olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differe
 
     make tia       # builds every cell of the TIA, the TIA's layout build/tia.gds and the schematic's netlist
     make tia-pex   # extracts the TIA and prints every bench at tt_27 on the extracted netlist beside the schematic
-    make test      # installs the package, builds, runs pytest, the own runs and signoff, and prints signoff/pending
+    make tapring   # the tap-ring check on every cell with a MOS device and on the TIA
+    make test      # installs the package, builds, runs pytest, the tap-ring check, the own runs and signoff, and prints signoff/pending
 
 `make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches on the extracted netlist that stand in for two gaps of signoff's models (see `blocks/tia/README.md`). `make tia-pex` judges nothing. It runs `signoff extract` and `signoff sim` of every bench at tt_27, with and without `--schematic`, and then the parasitics study of `blocks/tia/study/parasitics.py`.
 
@@ -99,6 +100,25 @@ Bad input is refused before anything is written. The command prints one line tha
 
 `olaprim check F.gds` writes the signoff configuration `build/check/check_CELL.toml` for the GDS's top cell and the `F.spice` beside it, runs `signoff run build/check/check_CELL.toml --only drc,lvs,pex`, prints signoff's output and returns its status. It judges nothing itself. Its last line is `SIGNOFF PARTIAL` with status 0 when the cell passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction; that is a designer's check while drawing and not a sign-off. A failing check ends `SIGNOFF FAIL` with status 1. A missing or unreadable GDS, or a missing netlist, is refused with status 2, and a machine without `signoff` gives status 1.
 
+## Tap-ring check
+
+`olaprim tapring F.gds` (API `olaprimkit.check_taprings("F.gds")`) requires every MOS diffusion of the layout to lie inside a closed guard ring of its own, of the type that suits it: a ptap ring for an nfet and an ntap ring for a pfet, with the ring's tap in the pfet's n-well. A ring is a tap polygon with a hole, and it counts for a diffusion only when it is the innermost ring around it and encloses no other ring, so a ring around a whole block cannot stand in for a primitive whose own ring is missing. A ring is closed when its tap, li and met1, each taken over the ring's tap, form one polygon with a hole around its diffusions. Gaps in the tap of up to 0.1 um are bridged when the rings are found, so that such a gap is reported as an open ring, and a wider one leaves the diffusion outside every ring. The type of a diffusion and of a ring is that of the implant (nsdm or psdm) over most of it.
+
+The command prints one line a ring, then one line for each diffusion outside every ring, and ends with a verdict line. The last lines on the TIA with the planted fault `guard_ring_removed`, which removes the tap of the follower's ring:
+
+    ptap ring (29.555, 226.925) to (44.635, 239.985) um: 1 nfet diffusion, closed: ok
+    ntap ring (0.180, 242.290) to (44.580, 258.750) um: 1 pfet diffusion, closed: ok
+    nfet diffusion (29.310, 209.295) to (43.640, 221.795) um: outside every ring: FAIL
+    tapring build/tia.gds: FAIL, 1 of 12 MOS diffusions not inside a closed ring of their own
+
+| Status | Meaning |
+|---|---|
+| 0 | every MOS diffusion lies in a closed ring of its own |
+| 1 | a diffusion is outside every ring, in an open ring, in a ring that encloses other rings or in a ring of the wrong type, or the layout holds no MOS diffusion |
+| 2 | the file is missing, is no readable layout or has more than one top cell; one line on stderr, and the API raises a ValueError naming `gds` |
+
+A ring around no MOS diffusion (a resistor array's, or one around a whole block) is printed and never fails the check. `make tapring`, part of `make test`, runs the check on every cell of the Makefile that holds a MOS device and on the TIA. The resistor and capacitor arrays hold none, so the check would fail them by its own rule, and they are left out.
+
 ## Sizing
 
 `olaprim size tia --c0 C0 --r2 R2 --f1 F1 [--fp1 FP1] [--delta D] [--r1 R1]` sizes the TIA by equations (1) and (4) to (8) of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", and `olaprimkit.sizing.size_tia()` returns the same figures. F1 is the unity-gain frequency of A1 and FP1 its second pole. Without `--fp1` the pole is assumed at 8 f_co, the Eq. (7) limit, and the output says so; below that limit Eq. (8) applies and Cfb R2 = 8 / w_p1. D is the settling band, as a fraction or a percentage (default 0.1%). With `--r1` the figures of the ordinary amplifier without Cfb are printed too. When C0 lies outside the allowed range that the table prints, one more line says so and names the bound that it breaks. Without `--fp1`, C0 lies exactly on the lower bound.
@@ -119,7 +139,7 @@ For the specification's C0 = 10 pF and R2 = 20 kOhm with f1 = 400 MHz the comman
 
 | Folder | Contents |
 |---|---|
-| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
+| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tapring.py` (the tap-ring check), `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
 | `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `layout.py` (the floorplan and routing of `build/tia.gds`), `benches/`, and `study/` (the local loop and headroom and the parasitics, which tests run, and the crossings, run once outside CI) |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
 | `tests/cases/` | tests and the inputs the project writes itself |
