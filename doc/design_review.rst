@@ -45,6 +45,15 @@ A beta multiplier has a state with no current, which a plain operating point doe
 
 Fix: a start-up device turns the core on while a weak pull-up holds its gate high, and the core turns it off once live. The ``startup`` bench ramps VDD in 1 us and in 1 ms from a circuit with every node at 0 V and prints the time from the end of the ramp until the supply current last crosses 90% of the operating point's, floored at zero, or the 20 us window when it never does. The row holds it to 10 us. The worst in signoff's run on the schematic of commit 8299186 was 7.40 us at sf_m40_rchigh after the 1 us ramp, where the reference source's gate filter sets the time, and on the extracted netlist in the whole run of commit ec6394b it is 7.53 us at ss_m40_rchigh. The planted fault ``startup_removed`` removes the start-up device from the schematic and the layout, and the whole signoff run of commit ec6394b shows it caught by the startup row, with 20 us at every corner. The figure is held against stand-in cells by ``tests/cases/test_bench_figures.py``.
 
+Planted faults missed for reasons outside the fault (R9)
+---------------------------------------------------------
+
+Three planted faults could pass for reasons that have nothing to do with the fault. A ring around a whole block hid a primitive whose own ring was removed, an opened segment of a single R2 string left IN with no DC path, so that the printed transimpedance came from leakage, and a loop that rings without ever entering the settling band printed no settling figure at all.
+
+Fix: ``olaprim tapring`` counts a ring for a diffusion only when it is the innermost ring around it and encloses no other ring, and every MOS device of the TIA, the follower included, sits in the ring of its own cell. ``tests/cases/test_tapring.py::test_removed_ring_inside_an_outer_ring_fails`` removes the ring of either of two devices inside an outer ptap ring, and ``test_own_rings_inside_an_outer_ring_pass`` keeps both. The ``[[fault]]`` entry ``guard_ring_removed`` removes the tap of the follower's ring from the TIA layout and runs the command on ``build/tia.gds``. R2 is two parallel strings of four segments, so the entry ``r2_segment_open``, which cuts the link in the middle of one string in the schematic and the layout, doubles R2 and keeps the DC path. The tran bench prints its 2 us window when the output never settles, and the entry ``cfb_one_unit_settling`` cuts Cfb to one unit and must fail the settling row.
+
+The whole signoff run made on the tree of commit a970cf7 shows all three caught. The command printed ``outside every ring: FAIL`` for the follower's diffusion and exited with status 1. The opened segment gave 38.69 kOhm at worst against the 25 kOhm limit, twice the 19.33 kOhm of the product. With one unit of Cfb the loop never settled within the window at ss_85_rclow and ff_85_rclow, so the row read 2000 ns, and the least figure was 1292 ns.
+
 Reference resistor noise (P5)
 -----------------------------
 

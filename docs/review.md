@@ -12,7 +12,7 @@ Each finding of the design review of the architecture is listed with the test or
 | R6. `make tia-views` and `signoff run` each needed the other first | the views targets and the datasheet comparison in `make test`; no issue filed yet, rows `open:make:tia-views` and `open:view:*` stand | not built |
 | R7. `olaprim size` could not give the allowed C0 range | `--fp1` (default 8 f_co, printed as assumed) and `tests/cases/test_sizing.py::test_second_pole_either_side_of_eq7`; the range is printed by `olaprim size tia` and held in `test_specification_values` and `test_specification_table` | covered |
 | R8. Bad input that the refusal list let through | `tests/cases/test_refusals.py`: three fingers a device refused and six accepted for common-centroid (`--fingers` counts per device), ntap around an nfet and ptap around a pfet refused; `tests/cases/test_units.py`: 400M and 400meg are both 4e8 and 1m is 1e-3; `tests/cases/test_size_cli.py`: `--f1 400M`, `400meg` and `400MEG` give the same Cfb, `400m` does not, and garbled, zero and negative values are refused | covered |
-| R9. Two planted faults could be missed for reasons outside the fault | nested-ring test of `olaprim tapring` (no issue filed yet, `open:cli:tapring` stands); R2 is drawn as two strings of four segments (`tests/cases/test_resarray.py::test_r2_netlist`), so an opened segment doubles it, and the planted fault comes with the TIA layout; the tran bench prints its 2 us window length when the output never settles (`blocks/tia/benches/tran.sp`); the planted faults come with the TIA layout. Every mirror and pair cell has a ring of its own, checked closed on tap, li and met1 by `tests/cases/test_outputs.py::test_guard_ring_is_closed` | own rings covered; the rest not built |
+| R9. Two planted faults could be missed for reasons outside the fault | `olaprim tapring` counts a ring only when it encloses no other ring, held by `tests/cases/test_tapring.py::test_removed_ring_inside_an_outer_ring_fails` with the removed ring in either place; every MOS device of the TIA sits in its own cell's ring; R2 is two strings of four segments (`tests/cases/test_resarray.py::test_r2_netlist`); the tran bench prints its 2 us window when the output never settles (`blocks/tia/benches/tran.sp`); the `[[fault]]` entries `guard_ring_removed`, `r2_segment_open` and `cfb_one_unit_settling` of `signoff/tia.toml` (see `doc/design_review.rst`) | covered; all three caught in the whole run made on the tree of commit a970cf7 |
 | R10. The CI budget did not hold on two cores | the CI time on 8 cores and with `taskset -c 0,1`, reported in the closing note of every issue that adds runs | reported |
 | S1, S2, P1. The local A1-Cfb loop had 13 deg of phase margin, and layout parasitics broke settling | second stage and Miller capacitor resized; `tests/cases/test_local_loop.py` holds the loop broken at Y with the extracted wiring capacitance to 45 deg at C0 = 10 and 2 pF at every corner; rows `settling_c0_range` and `overshoot_c0_range` of `signoff/tia.toml` on the extracted netlist (see `doc/design_review.rst`) | covered; both rows met after extraction in the whole run of commit ec6394b |
 | S3. PSRR of 15 dB from a reference and bias that follow VDD | weak-inversion beta multiplier and a reference of its current in 2.3 kOhm; the PSRR stretch row reads 41.1 dB at worst in signoff's run on the schematic of commit 8299186 | met; 36.8 dB after extraction in the whole run of commit ec6394b |

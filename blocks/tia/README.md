@@ -112,6 +112,22 @@ The whole run `signoff run signoff/tia.toml` on commit ec6394b ended `SIGNOFF PA
 
 Every binding row and every project row is met after extraction. The wiring slows the loop a little (bandwidth down 2.5%, settling up 5.5% at the worst corners). PSRR falls by 4.3 dB, and the extracted netlist holds 50 fF from VDD to Y and 15 fF from VDD to TAIL, but which capacitor costs the PSRR was not studied. The offset sigma rises from 6.78 to 7.74 mV, which was not studied either. The planted fault `startup_removed` removes the start-up device from the layout as well as the schematic, and the same run shows it caught by the startup row.
 
+## Planted faults
+
+Each fault is a patch under `tests/cases/faults/`, entered as a `[[fault]]` of `signoff/tia.toml`, which signoff applies to a copy of the project before `make tia`. A fault that changes the circuit changes the schematic and the layout alike, so that it is caught by a measured miss and not by LVS. The figures are from the whole signoff run made on the tree of commit a970cf7, which caught all seven.
+
+| Entry | What the patch does | Must fail | Caught with |
+|---|---|---|---|
+| `cfb_one_unit_pm` | Cfb cut from six units to one | `spec:phase_margin` | 2.76 deg at ss_85_rclow, 8.47 deg at best |
+| `cfb_one_unit_settling` | the same patch | `spec:settling` | 2000 ns (the window, never settled) at ss_85_rclow, 1292 ns at best |
+| `r2_segment_open` | the link between R6 and R7 cut, so one of the two strings is open | `spec:transimpedance` | 38.69 kOhm at ss_27, 38.65 kOhm at best |
+| `pair_gates_swapped` | the gates of `inpair` swapped in the layout only | `lvs` | DA and X1 wired differently |
+| `guard_spacing_cut` | `nfollow` placed with its ring's tap 0.2 um from that of `nstage2` | `drc` | difftap.3 (0.27 um) in the KLayout deck and diff/tap.3 in Magic |
+| `guard_ring_removed` | the tap of the follower's ring removed with its contacts | `olaprim tapring build/tia.gds` | the follower's diffusion outside every ring, status 1 |
+| `startup_removed` | the start-up device removed | `spec:startup` | 20 us (the window) at every corner |
+
+The opened string doubles R2, and 38.69 kOhm is close to twice the product's 19.33 kOhm. With one unit of Cfb the phase margin is below 9 deg and settling misses at every corner, where an estimate with a one-pole A1 had expected the settling miss at the slow corners only.
+
 ## Benches
 
 | Bench | Figures | Conditions |
