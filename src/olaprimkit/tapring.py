@@ -153,6 +153,11 @@ def _closed_around(layer, footprint, hull_of_diffusions):
     return (hull_of_diffusions - inner).is_empty()
 
 
+def innermost(rings):
+    """The ring of least enclosed area among rings that all lie around one diffusion."""
+    return min(rings, key=lambda ring: ring.hull.area())
+
+
 def check_taprings(gds):
     """Check the layout in the file gds; returns a Report, whose lines() the command prints.
 
@@ -192,13 +197,13 @@ def check_taprings(gds):
         if not around:
             outside.append(diffusion)
             continue
-        ring = min(around, key=lambda r: r.hull.area())
+        ring = innermost(around)
         if diffusion.kind == "pfet" and ring.kind == "ntap":
             well = nwell.interacting(diffusion.region)
             diffusion.in_ring_well = not (tap & kdb.Region(ring.footprint)).interacting(well).is_empty()
         ring.diffusions.append(diffusion)
 
-    # closure of every layer over each ring that holds a diffusion
+    # closure of tap, li and met1 over each ring
     for ring in rings:
         held = kdb.Region()
         for diffusion in ring.diffusions:

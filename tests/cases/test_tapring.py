@@ -7,7 +7,7 @@ import olaprimkit
 from olaprimkit import tech
 from olaprimkit.cell import Drawing
 from olaprimkit.devices.tap import TAP_WIDTH, guard_ring
-from olaprimkit.tapring import GAP_BRIDGE
+from olaprimkit.tapring import GAP_BRIDGE, Ring, innermost
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL_SPACE = 5000
@@ -204,6 +204,17 @@ def test_one_open_ring_is_found_in_either_order(tmp_path, broken):
     lines = ring_lines(report)
     assert [line.endswith("FAIL") for line in lines] == [k == broken for k in range(2)]
     assert "1 of 2 MOS diffusions" in report.lines()[-1]
+
+
+def test_innermost_ring_is_picked_in_either_order():
+    def ring(size):
+        outline = kdb.Polygon(kdb.Box(-size, -size, size, size))
+        outline.insert_hole(kdb.Box(-size + 400, -size + 400, size - 400, size - 400))
+        return Ring("ptap", outline, kdb.Region(kdb.Box(-size, -size, size, size)))
+
+    small, large = ring(5000), ring(9000)
+    assert innermost([small, large]) is small
+    assert innermost([large, small]) is small
 
 
 # ring types
