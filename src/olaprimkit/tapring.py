@@ -141,6 +141,14 @@ def _more_under(region, first, second):
     return (region & first).area() > (region & second).area()
 
 
+def _tap_type(tap, nsdm, psdm):
+    """ntap or ptap by the implant over most of the tap; a tap under neither is no guard ring of either type."""
+    n_area, p_area = (tap & nsdm).area(), (tap & psdm).area()
+    if n_area == p_area == 0:
+        return "unimplanted"
+    return "ntap" if n_area > p_area else "ptap"
+
+
 def _closed_around(layer, footprint, hull_of_diffusions):
     """The layer over the ring's footprint is one polygon with a hole that holds the diffusions."""
     over = (layer & kdb.Region(footprint)).merged()
@@ -184,8 +192,7 @@ def check_taprings(gds):
     for footprint in tap.sized(GAP_BRIDGE).sized(-GAP_BRIDGE).each():
         if footprint.holes() == 0:
             continue
-        own_tap = tap & kdb.Region(footprint)
-        kind = "ntap" if _more_under(own_tap, nsdm, psdm) else "ptap"
+        kind = _tap_type(tap & kdb.Region(footprint), nsdm, psdm)
         rings.append(Ring(kind, footprint, _hull(footprint)))
     for ring in rings:
         ring.inner_rings = sum(1 for other in rings if other is not ring and (other.hull - ring.hull).is_empty())

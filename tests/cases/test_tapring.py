@@ -234,6 +234,15 @@ def test_ptap_ring_around_pfet_fails(tmp_path):
     assert "ptap does not suit pfet: FAIL" in report.lines()[0]
 
 
+def test_ring_without_implant_fails(tmp_path):
+    cell = olaprimkit.mos(dev="nfet_01v8")
+    edit(cell.layout, cell.top, "psdm", lambda region: kdb.Region())
+    report = olaprimkit.check_taprings(write(cell, tmp_path / "cell.gds"))
+    assert not report.passed
+    assert report.lines()[0].startswith("unimplanted ring")
+    assert "unimplanted does not suit nfet: FAIL" in report.lines()[0]
+
+
 def test_ntap_ring_in_another_well_than_its_pfet_fails(tmp_path):
     cell = olaprimkit.mos(dev="pfet_01v8")
     diffusion = cell.top.bbox_per_layer(cell.layout.layer(*tech.LAYERS["diff"]))

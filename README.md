@@ -102,7 +102,7 @@ Bad input is refused before anything is written. The command prints one line tha
 
 ## Tap-ring check
 
-`olaprim tapring F.gds` (API `olaprimkit.check_taprings("F.gds")`) requires every MOS diffusion of the layout to lie inside a closed guard ring of its own, of the type that suits it: a ptap ring for an nfet and an ntap ring for a pfet, with the ring's tap in the pfet's n-well. A ring is a tap polygon with a hole, and it counts for a diffusion only when it is the innermost ring around it and encloses no other ring, so a ring around a whole block cannot stand in for a primitive whose own ring is missing. A ring is closed when its tap, li and met1, each taken over the ring's tap, form one polygon with a hole around its diffusions. Gaps in the tap of up to 0.1 um are bridged when the rings are found, so that such a gap is reported as an open ring, and a wider one leaves the diffusion outside every ring. The type of a diffusion and of a ring is that of the implant (nsdm or psdm) over most of it.
+`olaprim tapring F.gds` (API `olaprimkit.check_taprings("F.gds")`) requires every MOS diffusion of the layout to lie inside a closed guard ring of its own, of the type that suits it: a ptap ring for an nfet and an ntap ring for a pfet, with the ring's tap in the pfet's n-well. A ring is a tap polygon with a hole, and it counts for a diffusion only when it is the innermost ring around it and encloses no other ring, so a ring around a whole block cannot stand in for a primitive whose own ring is missing. A ring is closed when its tap, li and met1, each taken over the ring's tap, form one polygon with a hole around its diffusions. Gaps in the tap of up to 0.1 um are bridged when the rings are found, so that such a gap is reported as an open ring, and a wider one leaves the diffusion outside every ring. The type of a diffusion and of a ring is that of the implant (nsdm or psdm) over most of it, and a ring whose tap lies under neither suits no device.
 
 The command prints one line a ring, then one line for each diffusion outside every ring, and ends with a verdict line. The last lines on the TIA with the planted fault `guard_ring_removed`, which removes the tap of the follower's ring:
 
