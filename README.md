@@ -115,7 +115,7 @@ The command prints one line a ring, then one line for each diffusion outside eve
 |---|---|
 | 0 | every MOS diffusion lies in a closed ring of its own |
 | 1 | a diffusion is outside every ring, in an open ring, in a ring that encloses other rings or in a ring of the wrong type, or the layout holds no MOS diffusion |
-| 2 | the file is missing, is no readable layout or has more than one top cell; one line on stderr, and the API raises a ValueError naming `gds` |
+| 2 | the file is missing, is no readable layout, or has no top cell or more than one; one line on stderr, and the API raises a ValueError naming `gds` |
 
 A ring around no MOS diffusion (a resistor array's, or one around a whole block) is printed and never fails the check. `make tapring`, part of `make test`, runs the check on every cell of the Makefile that holds a MOS device and on the TIA. The resistor and capacitor arrays hold none, so the check would fail them by its own rule, and they are left out.
 
