@@ -292,6 +292,13 @@ def test_two_top_cells_are_refused(run, tmp_path):
     assert err == ["olaprim: tapring: 'two.gds' has 2 top cells; one is needed"]
 
 
+def test_layout_without_cells_is_refused(run, tmp_path):
+    kdb.Layout().write(str(tmp_path / "empty.gds"))
+    status, out, err = run("tapring", "empty.gds")
+    assert (status, out) == (2, [])
+    assert err == ["olaprim: tapring: 'empty.gds' has 0 top cells; one is needed"]
+
+
 def test_file_name_that_is_no_path_is_refused():
     with pytest.raises(ValueError, match="^gds: "):
         olaprimkit.check_taprings(42)
