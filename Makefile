@@ -18,14 +18,15 @@ PASSIVE_CELLS := build/rbias.gds build/rfilt.gds build/cfilt.gds build/rref.gds 
 # a cell is rebuilt when the package or its command here changes
 CELL_SOURCES := $(OLAPRIM) Makefile $(wildcard src/olaprimkit/*.py src/olaprimkit/*/*.py)
 
-.PHONY: all tia install test pytest tapring signoff bench clean tia-schematic tia-tempco tia-pex
+.PHONY: all tia install test pytest tapring signoff bench clean tia-schematic tia-tempco tia-pex tia-views tia-lef \
+	datasheet datasheet-check
 
 all: tia
 
 $(OLAPRIM): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e ".[test]"
+	$(BIN)/pip install --quiet -e ".[test,views]"
 	touch $@
 
 install: $(OLAPRIM)
@@ -42,6 +43,30 @@ build/tia_xschem.spice: blocks/tia/tia.sch blocks/tia/tia.sym blocks/tia/xschemr
 
 tia-schematic: build/tia_xschem.spice
 	cp build/tia_xschem.spice blocks/tia/tia.spice
+
+# hand-over views that signoff reads: the LEF abstract and the compiled behavioural model
+tia-views: build/views/tia.lef build/views/tia.osdi
+
+build/views/tia.lef: build/tia.gds src/olaprimkit/lef.py
+	mkdir -p build/views
+	$(BIN)/python -m olaprimkit.lef build/tia.gds -o $@ --power VDD --ground VSS --input IN,FB --output OUT
+
+build/views/tia.osdi: views/tia.va
+	mkdir -p build/views
+	openvaf views/tia.va -o $@
+
+# the committed abstract, which signoff holds to the fresh one
+tia-lef: build/views/tia.lef
+	cp build/views/tia.lef views/tia.lef
+
+# after a whole signoff run: the datasheet from its tables, and the committed one against them
+datasheet:
+	$(BIN)/python -m olaprimkit.datasheet write --run build/signoff/tia --config signoff/tia.toml \
+		--template blocks/tia/datasheet.md --gds build/tia.gds --out views/tia-datasheet.md
+
+datasheet-check:
+	$(BIN)/python -m olaprimkit.datasheet compare --run build/signoff/tia --config signoff/tia.toml \
+		--datasheet views/tia-datasheet.md
 
 # every bench at tt_27 on the extracted netlist beside the schematic; it judges nothing
 tia-pex: tia
@@ -148,7 +173,7 @@ build/cfb.gds: $(CELL_SOURCES)
 build/caparray_example.gds: $(CELL_SOURCES)
 	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 6 -o $@
 
-pytest: $(OLAPRIM) tia
+pytest: $(OLAPRIM) tia tia-views
 	$(BIN)/python -m pytest -q
 
 # every MOS device of every cell and of the TIA in a closed guard ring of its own
@@ -157,10 +182,10 @@ tapring: tia
 		$(OLAPRIM) tapring $$gds || exit 1; \
 	done
 
-signoff: tia
+signoff: tia tia-views
 	signoff run signoff/tia.toml
 
-test: tia pytest tapring tia-tempco signoff
+test: tia tia-views pytest tapring tia-tempco signoff datasheet-check
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
