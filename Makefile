@@ -44,8 +44,8 @@ build/tia_xschem.spice: blocks/tia/tia.sch blocks/tia/tia.sym blocks/tia/xschemr
 tia-schematic: build/tia_xschem.spice
 	cp build/tia_xschem.spice blocks/tia/tia.spice
 
-# hand-over views that signoff reads: the LEF abstract and the compiled behavioural model
-tia-views: build/views/tia.lef build/views/tia.osdi
+# views that signoff reads: the symbol's netlist, the LEF abstract and the compiled behavioural model
+tia-views: build/tia_xschem.spice build/views/tia.lef build/views/tia.osdi
 
 build/views/tia.lef: build/tia.gds src/olaprimkit/lef.py
 	mkdir -p build/views

@@ -1,0 +1,35 @@
+# Shunt-feedback TIA
+
+The TIA is the current-to-voltage converter of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", in its form with a local feedback capacitor. The amplifier A1 has Cfb from its output to IN, a source follower drives OUT, and R2 (about 19.35 kOhm) closes the loop from FB to IN. The sensor current is drawn out of IN, so OUT rises from its quiescent voltage by the input current times R2. The block is drawn in SKY130 and is specified with C0 = 10 pF on IN, CL = 2 pF on OUT and VDD = 1.8 V, for a full-scale step of 20 uA drawn out of IN.
+
+{run}
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.8 V |
+| VSS | supply | ground and substrate |
+| IN | input | sensor current, with C0 from IN to VSS |
+| OUT | output | source follower output |
+| FB | input | far end of R2, tied to OUT by the user |
+
+## Electrical characteristics
+
+The rows are simulated on the netlist extracted from the layout, at the thirteen corners of the specification (tt, ss and ff at -40, 27 and 85 C, and ss and ff with the high resistor and capacitor sheets at -40 C and the low sheets at 85 C) and at sf_m40_rchigh. The transimpedance row is held at the nine corners with typical passives, and a stretch row prints it at the passive corners. The corner name gives the process and temperature (m40 is -40 C), and rchigh or rclow the passive sheets. Worst is the figure nearest to or furthest past the limit, and Corner is where it occurs. A corner followed by c0 or vdd is that corner with C0 or VDD changed, as the condition states.
+
+{rows}
+
+### Stretch rows
+
+The stretch rows are measured and printed but do not gate the block.
+
+{stretch}
+
+## Layout
+
+{area}
+
+## Plots
+
+{plots}
