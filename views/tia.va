@@ -1,6 +1,6 @@
 // Behavioural model of the olaprimkit TIA (cell tia), for ngspice through OpenVAF.
-// Parameters fitted by python -m olaprimkit.model to the whole signoff run of commit 19c7bd3 (2026-12-24),
-// extracted netlist at tt_27, C0 = 10 pF and CL = 2 pF.
+// Parameters fitted by python -m olaprimkit.model to the whole signoff run whose report was written on
+// 2026-12-24 14:52 UTC, with the inputs of commit 5a7d643: extracted netlist at tt_27, C0 = 10 pF, CL = 2 pF.
 // fitted to: zt_100k = 19.35097, zout_1meg = 75.701003, f_cross = 6.665535, pm = 71.8629, dc_gain = 71.07121, in_amplifier = 1.2825575, idd = 0.84812087, vout = 219.88451
 //
 // The structure is the TIA's own: an integrating amplifier A1 on IN with the local capacitor cfb from its
@@ -18,7 +18,7 @@ module tia(VDD, VSS, IN, OUT, FB);
     electrical a, y;
 
     parameter real r2 = 19356.4 from (0:inf);
-    parameter real f1 = 2.29420e+08 from (0:inf);
+    parameter real f1 = 2.2942e+08 from (0:inf);
     parameter real cfb = 1.11712e-12 from (0:inf);
     parameter real a0 = 4177.27 from (1:inf);
     parameter real rout = 540.151 from (0:inf);

@@ -111,6 +111,15 @@ def test_tia_input_column_is_free_on_met3(tia):
     assert ((column & region(macro["obs"]["met3"])) - own).is_empty()
 
 
+def test_tia_input_is_reached_from_the_right_edge_on_met3(tia):
+    # the pin lies inside the outline, and its own wire above and below it is obstructed, so the way in is
+    # the met3 corridor at the pin's height from the pin to the right edge
+    macro = parse(tia.read_text())
+    pin = region(macro["pins"]["IN"]["rects"]["met3"]).bbox()
+    corridor = kdb.Region(kdb.Box(pin.right, pin.bottom, 118560, pin.top))
+    assert (corridor & region(macro["obs"]["met3"])).is_empty()
+
+
 def test_pins_on_met2_are_cut_out_with_their_spacing(tmp_path):
     cell = olaprimkit.mos(name="m")
     cell.write(str(tmp_path / "m.gds"))

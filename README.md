@@ -12,7 +12,8 @@ olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differe
 | Magic | 8.3 | DRC, extraction |
 | netgen | 1.5 | LVS |
 | KLayout | 0.30 | DRC deck |
-| OpenVAF | | Verilog-A model of the TIA |
+| OpenVAF | OpenVAF-reloaded | compiles the TIA's Verilog-A model for ngspice |
+| matplotlib | 3.7 or later, from PyPI | the datasheet's plots |
 | signoff | 1.6 | the project's sign-off |
 
 `signoff` is the project's sign-off command. A cell or block is signed off only when the last line of `signoff run signoff/tia.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and `SIGNOFF PARTIAL` means that some checks were left out; neither is a sign-off.
@@ -22,9 +23,11 @@ olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differe
     make tia       # builds every cell of the TIA, the TIA's layout build/tia.gds and the schematic's netlist
     make tia-pex   # extracts the TIA and prints every bench at tt_27 on the extracted netlist beside the schematic
     make tapring   # the tap-ring check on every cell with a MOS device and on the TIA
+    make tia-views # the schematic's netlist, the LEF abstract build/views/tia.lef and the compiled model build/views/tia.osdi
+    make datasheet # after a whole signoff run, writes views/tia-datasheet.md and its plots from the run
     make test      # installs the package, builds, runs pytest, the tap-ring check, the own runs and signoff, and prints signoff/pending
 
-`make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches on the extracted netlist that stand in for two gaps of signoff's models (see `blocks/tia/README.md`). `make tia-pex` judges nothing. It runs `signoff extract` and `signoff sim` of every bench at tt_27, with and without `--schematic`, and then the parasitics study of `blocks/tia/study/parasitics.py`.
+`make tia-lef` copies the fresh LEF to the committed `views/tia.lef`, and `make datasheet-check`, the last step of `make test`, holds the committed datasheet to the run that `make test` has just made (see Views). `make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches on the extracted netlist that stand in for two gaps of signoff's models (see `blocks/tia/README.md`). `make tia-pex` judges nothing. It runs `signoff extract` and `signoff sim` of every bench at tt_27, with and without `--schematic`, and then the parasitics study of `blocks/tia/study/parasitics.py`.
 
 `make tia` writes every cell of the TIA (the Makefile holds their commands) and further sizes of the generators, all listed as cells of `signoff/tia.toml`, so that the whole signoff run signs them off. Four of the TIA's cells:
 
@@ -135,12 +138,26 @@ A ring around no MOS diffusion (a resistor array's, or one around a whole block)
 
 For the specification's C0 = 10 pF and R2 = 20 kOhm with f1 = 400 MHz the command prints (run at commit ad38c7c, and held by `tests/cases/test_size_cli.py`) Cfb = 0.933 pF, f_co = 8.53 MHz, tau_0.1% = 129 ns by Eq. (6) and 86.1 ns by Eq. (1) at k1 = 4, and an 11 MHz bandwidth. Values take the suffixes f, p, n, u, m (1e-3), k, M and meg (1e6) and G. A garbled, zero or negative value, or a band outside 0 to 1, is refused with one line and exit status 2.
 
+## Views
+
+A product team takes the TIA as four views, described in `blocks/tia/README.md` (Views).
+
+| View | File | Made by |
+|---|---|---|
+| xschem symbol | `blocks/tia/tia.sym` | drawn |
+| LEF abstract | `views/tia.lef` | `make tia-views` (`python -m olaprimkit.lef`) from `build/tia.gds`, then `make tia-lef`; signoff holds the committed copy to the fresh one and to the layout |
+| Verilog-A model | `views/tia.va` | fitted by `python -m olaprimkit.model` to one whole signoff run, which the file names; `make tia-views` compiles it with OpenVAF |
+| datasheet | `views/tia-datasheet.md`, plots in `views/tia-datasheet/` | `make datasheet` (`python -m olaprimkit.datasheet write`) after a whole signoff run; `make test` compares it with its own run |
+
+A design change that moves a figure by more than 1% or moves a worst corner fails `make test` until `make datasheet` is run and its output committed with the change.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tapring.py` (the tap-ring check), `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
-| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `layout.py` (the floorplan and routing of `build/tia.gds`), `benches/`, and `study/` (the local loop and headroom and the parasitics, which tests run, and the crossings, run once outside CI) |
+| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tapring.py` (the tap-ring check), `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `lef.py` (the LEF abstract), `model.py` (the fit of the Verilog-A model), `datasheet.py` (the datasheet and its check), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
+| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `layout.py` (the floorplan and routing of `build/tia.gds`), `benches/`, `datasheet.md` (the datasheet's template), and `study/` (the local loop and headroom and the parasitics, which tests run, and the crossings and the model over C0, run once outside CI) |
+| `views/` | the LEF abstract, the Verilog-A model and the datasheet with its plots |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
 | `tests/cases/` | tests and the inputs the project writes itself |
 | `docs/review.md` | each finding of the design review with the test or run that covers it |

@@ -9,7 +9,7 @@ Each finding of the design review of the architecture is listed with the test or
 | R3. A1 leaves saturation at the top of the step at ss and -40 C | `blocks/tia/study/local_loop.py` prints Vds - Vdsat of every device of A1, the follower and its sink at zero input and at 0.5 V over the transimpedance, held to 50 mV at every corner by `tests/cases/test_local_loop.py`; on the extracted netlist the row `gain_drop` holds the loop-gain drop at that input to 6 dB; the DC budget table of `blocks/tia/README.md` comes from `make tia-tempco` | covered; `gain_drop` met after extraction (3.81 dB at worst in the whole run of commit ec6394b) |
 | R4. The open-items list could hide a regression and never empty | `.ci/run` runs `signoff run signoff/tia.toml` whole; `signoff/pending` keeps only rows under which something fails (signoff refuses a row under which nothing fails), so the dropped `tia:drc:*`, `tia:lvs:*` and `tia:pex:*` rows make a later DRC, LVS or extraction miss fail CI | covered by the CI run |
 | R5. `olaprim check` could return success on a failing cell | `tests/cases/test_check.py`: the configuration is named `check_CELL`, which no pending row matches; `r2` and `inpair` end `SIGNOFF PARTIAL` with status 0, a copy of R2 with a cut met1 link ends with a failing LVS and status 1, and a machine without signoff gives status 1; the README says that PARTIAL is not a sign-off | covered |
-| R6. `make tia-views` and `signoff run` each needed the other first | the views targets and the datasheet comparison in `make test`; no issue filed yet, rows `open:make:tia-views` and `open:view:*` stand | not built |
+| R6. `make tia-views` and `signoff run` each needed the other first | `make tia-views` (the schematic's netlist, the LEF abstract and the compiled model) is a prerequisite of `make signoff`, and `make datasheet-check` runs after it as the last step of `make test`; signoff's `[[rebuilt]]` entry holds `views/tia.lef` to the fresh one, `tests/cases/test_tia_model.py` runs the compiled model beside the extracted netlist, and `tests/cases/test_datasheet.py` holds the datasheet's writer and check | covered by the CI run |
 | R7. `olaprim size` could not give the allowed C0 range | `--fp1` (default 8 f_co, printed as assumed) and `tests/cases/test_sizing.py::test_second_pole_either_side_of_eq7`; the range is printed by `olaprim size tia` and held in `test_specification_values` and `test_specification_table` | covered |
 | R8. Bad input that the refusal list let through | `tests/cases/test_refusals.py`: three fingers a device refused and six accepted for common-centroid (`--fingers` counts per device), ntap around an nfet and ptap around a pfet refused; `tests/cases/test_units.py`: 400M and 400meg are both 4e8 and 1m is 1e-3; `tests/cases/test_size_cli.py`: `--f1 400M`, `400meg` and `400MEG` give the same Cfb, `400m` does not, and garbled, zero and negative values are refused | covered |
 | R9. Two planted faults could be missed for reasons outside the fault | `olaprim tapring` counts a ring only when it encloses no other ring, held by `tests/cases/test_tapring.py::test_removed_ring_inside_an_outer_ring_fails` with the removed ring in either place; every MOS device of the TIA sits in its own cell's ring; R2 is two strings of four segments (`tests/cases/test_resarray.py::test_r2_netlist`); the tran bench prints its 2 us window when the output never settles (`blocks/tia/benches/tran.sp`); the `[[fault]]` entries `guard_ring_removed`, `r2_segment_open` and `cfb_one_unit_settling` of `signoff/tia.toml` (see `doc/design_review.rst`) | covered; all three caught in the whole run made on the tree of commit a970cf7 |

@@ -181,3 +181,61 @@ The figures below are from `make tia-tempco` on the extracted netlist of commit 
 | ff_85_rclow | 1.293 / 1.292 | 255.7 | 304.0 | 1217 |
 
 The highest point is ss_m40_rchigh, where R2 is highest: a 494 mV swing puts A1's output at 1.46 V. V_Q follows the reference from 180 mV cold to 256 mV hot, and the swing falls as it rises, so A1's output at full scale stays between 1.22 and 1.46 V.
+
+## Views
+
+| View | Made by | Committed |
+|---|---|---|
+| xschem symbol | drawn, `blocks/tia/tia.sym` | yes |
+| LEF abstract | `make tia-views`: `python -m olaprimkit.lef build/tia.gds -o build/views/tia.lef --power VDD --ground VSS --input IN,FB --output OUT` | `views/tia.lef`, copied from the build by `make tia-lef`; signoff holds it to the fresh one (`[[rebuilt]]`) and to the layout (its lef check) |
+| Verilog-A model | `views/tia.va`, compiled by `openvaf` in `make tia-views` to `build/views/tia.osdi` | the source only |
+| datasheet | `make datasheet` after a whole signoff run, from `build/signoff/tia/spec/table.md` and `values.csv` | `views/tia-datasheet.md` and its three plots in `views/tia-datasheet/`; `make test` ends with `make datasheet-check` |
+
+### LEF abstract
+
+The abstract has the five ports as pins on met3, where the layout labels them: VDD, VSS, OUT and FB at the top edge, and IN inside the outline at (63.76, 166.89) to (64.26, 168.89) um, beside the input pair and Cfb, where the layout keeps IN short. IN's own met3 wire above and below the pin is an obstruction like any other drawn met3, so a router reaches IN on met3 through the corridor at the pin's height, which is free from the pin to the right edge of the block, or with a via from met4, which is free over the pin. li1, met1 and met2 are obstructed over the whole outline, because the devices and buses fill them and they pass under the MIM bottom plates. met3 and met4 are obstructed where the layout draws them, less each pin and its spacing, so a router may cross the block on those two layers between the drawn shapes, and met5 is obstructed over each MIM capacitor. The abstract is 118.56 x 262.93 um, the bounding box of `build/tia.gds`. `tests/cases/test_lef.py` holds the pins, the obstructions and the refusals of the writer.
+
+### Behavioural model
+
+`views/tia.va` is the paper's structure in small signal: an integrator A1 of DC gain `a0` and unity-gain frequency `f1` on IN against the quiescent voltage `vq`, the local capacitor `cfb` from its output to IN, a follower of output resistance `rout` to OUT, and `r2` from FB to IN with its thermal noise. A white current noise `in_amp` on IN stands for the amplifier, and `idd` flows from VDD to VSS. With the user's C0 on IN and load on OUT, the model has the two loop poles of the block.
+
+`python -m olaprimkit.model --run build/signoff/tia` reads one whole signoff run at tt_27 and solves `r2`, `f1`, `cfb`, `a0` and `rout` so that the model gives the run's 100 kHz transimpedance, loop crossover, phase margin and 1 kHz loop gain (with the loop bench's probe in the R2 loop) and the closed-loop output impedance at 1 MHz; `vq`, `in_amp` and `idd` are the run's quiescent output, amplifier noise and supply current. The file names its run and the figures it was fitted to, and `tests/cases/test_model.py` holds its defaults to a fit of those figures.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| `r2` | 19356.4 Ohm | feedback resistor |
+| `f1` | 229.42 MHz | unity-gain frequency of A1 |
+| `cfb` | 1.117 pF | local feedback capacitor |
+| `a0` | 4177 | DC gain of A1 |
+| `rout` | 540.2 Ohm | output resistance of the follower |
+| `vq` | 0.2199 V | quiescent output |
+| `in_amp` | 1.283 pA/rtHz | amplifier's input current noise, white |
+| `idd` | 0.848 mA | supply current |
+
+To use it in ngspice, compile it (`openvaf views/tia.va -o tia.osdi`), load it with `osdi tia.osdi` in `.spiceinit`, and instance it as a device: `.model tia_model tia` and `Ntia VDD VSS IN OUT FB tia_model`.
+
+The model was run beside the extracted netlist at tt_27 (C0 = 10 pF, CL = 2 pF) by `tests/cases/test_tia_model.py`, which runs signoff's own simulation of each bench on the extracted netlist. With the parameters of the whole signoff run written on 2026-12-24 at 14:52 UTC, whose inputs are those of commit 5a7d643:
+
+| Figure | Model | Extracted | Difference | Test holds |
+|---|---|---|---|---|
+| transimpedance at 100 kHz | 19.351 kOhm | 19.351 kOhm | 0.0% | 10% |
+| -3 dB bandwidth | 9.794 MHz | 10.450 MHz | -6.3% | 10% |
+| settling to 0.1%, rising edge | 109.6 ns | 103.7 ns | +5.6% | 20% |
+| settling to 0.1%, falling edge | 109.6 ns | 106.1 ns | +3.3% | 20% |
+| input current noise at 1 MHz | 1.581 pA/rtHz | 1.582 pA/rtHz | 0.0% | 20% |
+| output impedance at 1 MHz | 75.70 Ohm | 75.70 Ohm | 0.0% | fitted |
+
+The model's noise figure is its own `.noise` total, which holds R2's thermal noise, and the extracted one adds 4kT/R2 to the netlist's, as the noise bench does. The fit uses C0 = 10 pF only. `study/model_c0.py` runs the model's tran bench at the other capacitances of the specification and sets it beside the same run's figures of the extracted netlist; it was run once, outside CI, with the run above:
+
+| C0 | Settling, model (ns) | Settling, extracted, rising / falling (ns) | Overshoot, model (%) | Overshoot, extracted (%) |
+|---|---|---|---|---|
+| 2 pF | 139.6 | 142.2 / 144.6 | 0.00 | 0.00 |
+| 5 pF | 123.7 | 130.7 / 133.0 | 0.00 | 0.00 |
+| 10 pF | 109.6 | 103.7 / 106.1 | 0.28 | 0.00 |
+| 20 pF | 178.4 | 155.4 / 157.3 | 7.18 | 7.45 |
+
+The model is linear. It has no output swing, slew or start-up, no dependence on supply or temperature except R2's noise, no 1/f noise, no offset and no corners, and its supply current does not follow the signal. It is meant for the system around the block, at tt_27 and for C0 of 2 to 20 pF, where its settling was within 15% of the extracted netlist's in the run above.
+
+### Datasheet
+
+`python -m olaprimkit.datasheet write` (`make datasheet`) fills `blocks/tia/datasheet.md` from a whole signoff run: every row of `signoff/tia.toml` with its condition, limit, worst figure and corner as signoff's `spec/table.md` prints them, the stretch rows apart, the area of the layout and the run's commit and date. It refuses a run whose inputs (benches, netlists, GDS) differ from the working tree, so the commit named is the run's. The plots rerun signoff's own decks of the run (`spec/ac` and `spec/tran`) with a `wrdata` added, at tt_27 and at the worst corners of the transimpedance, bandwidth and settling rows, and the layout picture is drawn by KLayout with the kit's layer colours. `python -m olaprimkit.datasheet compare` (`make datasheet-check`) holds each worst figure of the committed datasheet within 1% of a fresh run's, and its corner to the fresh one, or to a corner whose figure is within 0.1% of the fresh worst; it exits 1 on a difference and 2 on a missing or garbled input. `tests/cases/test_datasheet.py` runs both on a stand-in run whose plots are checked against hand values.
