@@ -100,11 +100,16 @@ def read_table(run):
     tables = markdown_tables(path.read_text(), TABLE_HEADER)
     if len(tables) != 1 or tables[0] is None:
         raise InputError(f"{path} holds no readable specification table")
+    return by_row(tables[0], TABLE_HEADER, path)
+
+
+def by_row(rows, header, path):
+    """The rows of a table as dicts of the header, by their first cell, which must be unique."""
     entries = {}
-    for row in tables[0]:
-        entry = dict(zip(TABLE_HEADER, row))
+    for row in rows:
+        entry = dict(zip(header, row))
         if entry["Row"] in entries:
-            raise InputError(f"{path} lists {entry['Row']!r} twice")
+            raise InputError(f"{path} lists row {entry['Row']!r} twice")
         entries[entry["Row"]] = entry
     return entries
 
@@ -288,14 +293,7 @@ def read_sheet(path):
         raise InputError(f"datasheet {path} has no row table")
     if any(table is None for table in tables):
         raise InputError(f"datasheet {path} has a row table that cannot be read")
-    rows = {}
-    for table in tables:
-        for row in table:
-            entry = dict(zip(SHEET_HEADER, row))
-            if entry["Row"] in rows:
-                raise InputError(f"datasheet {path} lists row {entry['Row']} twice")
-            rows[entry["Row"]] = entry
-    return rows
+    return by_row([row for table in tables for row in table], SHEET_HEADER, f"datasheet {path}")
 
 
 # waveforms

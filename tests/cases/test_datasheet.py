@@ -387,3 +387,13 @@ def test_non_number_is_refused(tmp_path, written, fresh, capsys, where):
         edit(fresh / "spec" / "values.csv", "psrr,ff_85,38.2,", "psrr,ff_85,high,")
     assert compare(fresh, sheet) == 2
     assert "is not a number" in capsys.readouterr().err
+
+
+def test_row_listed_twice_is_refused(tmp_path, written, fresh, capsys):
+    _, _, out, _ = written
+    sheet = tmp_path / "sheet.md"
+    lines = out.read_text().splitlines()
+    twice = next(line for line in lines if line.startswith("| bandwidth |"))
+    sheet.write_text("\n".join(line + ("\n" + twice if line == twice else "") for line in lines) + "\n")
+    assert compare(fresh, sheet) == 2
+    assert "lists row 'bandwidth' twice" in capsys.readouterr().err
