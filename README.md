@@ -27,7 +27,7 @@ olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differe
     make datasheet # after a whole signoff run, writes views/tia-datasheet.md and its plots from the run
     make test      # installs the package, builds, runs pytest, the tap-ring check, the own runs and signoff, and prints signoff/pending
 
-`make tia-lef` copies the fresh LEF to the committed `views/tia.lef`, and `make datasheet-check`, the last step of `make test`, holds the committed datasheet to the run that `make test` has just made (see Views). `make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches on the extracted netlist that stand in for two gaps of signoff's models (see `blocks/tia/README.md`). `make tia-pex` judges nothing. It runs `signoff extract` and `signoff sim` of every bench at tt_27, with and without `--schematic`, and then the parasitics study of `blocks/tia/study/parasitics.py`.
+`make tia-lef` copies the fresh LEF to the committed `views/tia.lef`, and `make datasheet-check`, the last step of `make test`, holds the committed datasheet to the run that `make test` has just made (see Views). Both datasheet commands read `build/signoff/tia`, which `signoff run` empties when it starts, with `--only` too, so run them after a whole signoff run and before any other. `make tia-schematic` copies xschem's fresh export of `blocks/tia/tia.sch` to the committed `blocks/tia/tia.spice`, and `make tia-tempco` makes the own runs of the TIA's benches on the extracted netlist that stand in for two gaps of signoff's models (see `blocks/tia/README.md`). `make tia-pex` judges nothing. It runs `signoff extract` and `signoff sim` of every bench at tt_27, with and without `--schematic`, and then the parasitics study of `blocks/tia/study/parasitics.py`.
 
 `make tia` writes every cell of the TIA (the Makefile holds their commands) and further sizes of the generators, all listed as cells of `signoff/tia.toml`, so that the whole signoff run signs them off. Four of the TIA's cells:
 
