@@ -239,6 +239,17 @@ def test_write_refuses_a_changed_or_missing_input(tmp_path, capsys):
     assert f"{bench}, an input of the run of" in capsys.readouterr().err
 
 
+def test_write_refuses_missing_layer_colours_before_any_plot(tmp_path, capsys, monkeypatch):
+    gds = make_gds(tmp_path / "tia.gds")
+    run = copy_run(tmp_path, gds)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert write(run, gds, tmp_path / "out.md", tmp_path / "scratch") == 2
+    error = capsys.readouterr().err.strip()
+    assert error == f"datasheet: the kit's layer properties {tmp_path}/nokit/sky130A/libs.tech/klayout/tech/sky130A.lyp are missing"
+    assert not (tmp_path / "out.md").exists()
+    assert not (tmp_path / "out").exists()
+
+
 def test_layout_picture_of_a_small_gds(tmp_path):
     gds = make_gds(tmp_path / "tia.gds")
     datasheet.plot_layout(gds, tmp_path / "layout.png")
