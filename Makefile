@@ -174,7 +174,7 @@ build/caparray_example.gds: $(CELL_SOURCES)
 	$(OLAPRIM) caparray --dev cap_mim_m3_1 --units 6 -o $@
 
 pytest: $(OLAPRIM) tia tia-views
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q --durations=15
 
 # every MOS device of every cell and of the TIA in a closed guard ring of its own
 tapring: tia
@@ -184,8 +184,17 @@ tapring: tia
 
 signoff: tia tia-views
 	signoff run signoff/tia.toml
+	$(BIN)/python -m olaprimkit.benchtime build/signoff/tia
 
-test: tia tia-views pytest tapring tia-tempco signoff datasheet-check
+# the steps one after another, each with its time
+TEST_STEPS := tia tia-views pytest tapring tia-tempco signoff datasheet-check
+
+test:
+	@for step in $(TEST_STEPS); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || exit 1; \
+		echo "make test: $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

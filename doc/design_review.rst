@@ -1,7 +1,151 @@
 Design review cases
 ===================
 
-The cases of the second review of the plan are entered here where they held for the plan. Each was checked by the shortest simulation that shows it, on the kit's models in ngspice 45.
+Every finding of the design reviews of the TIA and of the package is a row of the table below, with its severity, its fix and the test or run that covers it. Rows R1 to R10, S1 to S4 and P1 to P5 are the findings of the design review of the architecture. Rows U1 to U11 come from a later review that used the package as a new user would and ran a mutation draw over ``src/olaprimkit/`` with the test suite as the judge, and rows U12 to U17 from the review of issue 18. A finding whose part is not built yet keeps its row in ``signoff/pending`` until that issue lands.
+
+Severity is judged from what the finding could let through. A wrong sign-off or a missed fault is high, and a wrong refusal, a crash on bad input or a gap in the documents is medium or low.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 32 36
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1. R2 makes no thermal noise in any simulation.
+     - high
+     - The noise bench adds 4kT/R2 at the corner's temperature, and ``make tia-tempco`` also runs the noise bench with every res_xhigh_po as a plain resistor. The stand-ins are built, and the gap itself stands as ``open:tool:xhigh_po_noise``. See `Reference divider noise`_.
+     - ``tests/cases/test_tia_benches.py::test_added_noise_term_matches_a_plain_resistor`` holds the added term against a plain resistor's ``.noise``. ``tests/cases/test_tempco.py::test_plain_netlist_replaces_every_resistor`` holds the plain netlist, and ``tests/cases/test_xhigh_po_gaps.py`` shows the gap on a res_xhigh_po divider.
+   * - R2. R2 has no temperature coefficient in signoff's simulations.
+     - high
+     - R2 is centred at 19.35 kOhm. On the extracted netlist ``make tia-tempco`` runs the ac, loop, tran, dc and noise benches with the libs.tech/ngspice library at all thirteen corners, held to the same limits. The stand-in is built, and the gap stands as ``open:tool:xhigh_po_tempco``. See `Bias current and DC budget without the temperature coefficient`_.
+     - ``tests/cases/test_passives_extracted.py`` holds R2 on the extracted array. ``tests/cases/test_tempco.py`` holds the kit's resistor alone at -40 and 85 C against the hand value, and ``tests/cases/test_xhigh_po_gaps.py`` shows the gap with both kit libraries.
+   * - R3. A1 leaves saturation at the top of the step at ss and -40 C.
+     - high
+     - ``blocks/tia/study/local_loop.py`` prints Vds - Vdsat of every device of A1, the follower and its sink at zero input and at 0.5 V over the transimpedance. On the extracted netlist the row ``gain_drop`` holds the loop-gain drop at that input to 6 dB. The DC budget table of ``blocks/tia/README.md`` comes from ``make tia-tempco``.
+     - ``tests/cases/test_local_loop.py`` holds the study to 50 mV at every corner. ``gain_drop`` is met after extraction, 3.81 dB at worst in the whole run of commit ec6394b.
+   * - R4. The open-items list could hide a regression and never empty.
+     - high
+     - The CI script ``.ci/run`` runs ``signoff run signoff/tia.toml`` whole. ``signoff/pending`` keeps only rows under which something fails, because signoff refuses a row under which nothing fails. The ``tia:drc:*``, ``tia:lvs:*`` and ``tia:pex:*`` rows are dropped, so a later DRC, LVS or extraction miss fails CI.
+     - The CI run.
+   * - R5. ``olaprim check`` could return success on a failing cell.
+     - high
+     - The configuration is named ``check_CELL``, which no pending row matches. The README says that ``SIGNOFF PARTIAL`` is not a sign-off.
+     - ``tests/cases/test_check.py``. ``r2`` and ``inpair`` end ``SIGNOFF PARTIAL`` with status 0, a copy of R2 with a cut met1 link ends with a failing LVS and status 1, and a machine without signoff gives status 1.
+   * - R6. ``make tia-views`` and ``signoff run`` each needed the other first.
+     - medium
+     - ``make tia-views`` (the schematic's netlist, the LEF abstract and the compiled model) is a prerequisite of ``make signoff``, and ``make datasheet-check`` runs after it as the last step of ``make test``. Signoff's ``[[rebuilt]]`` entry holds ``views/tia.lef`` to the fresh one.
+     - The CI run. ``tests/cases/test_tia_model.py`` runs the compiled model beside the extracted netlist, and ``tests/cases/test_datasheet.py`` holds the datasheet's writer and check.
+   * - R7. ``olaprim size`` could not give the allowed C0 range.
+     - medium
+     - ``--fp1`` sets the second pole (default 8 f_co, printed as assumed), and ``olaprim size tia`` prints the range.
+     - ``tests/cases/test_sizing.py::test_second_pole_either_side_of_eq7``. The range is held in ``test_sizing.py::test_specification_values`` and ``test_size_cli.py::test_specification_table``.
+   * - R8. Bad input that the refusal list let through.
+     - medium
+     - ``--fingers`` counts per device. For common-centroid three fingers a device are refused and six accepted, and ntap around an nfet and ptap around a pfet are refused. 400M and 400meg are both read as 4e8 and 1m as 1e-3. Garbled, zero and negative sizing values are refused.
+     - ``tests/cases/test_refusals.py`` holds the finger counts and guard rings, and ``tests/cases/test_units.py`` the suffixes. ``tests/cases/test_size_cli.py`` shows that ``--f1 400M``, ``400meg`` and ``400MEG`` give the same Cfb and ``400m`` does not, and holds the refusals of garbled, zero and negative values.
+   * - R9. Two planted faults could be missed for reasons outside the fault.
+     - high
+     - ``olaprim tapring`` counts a ring only when it encloses no other ring, and every MOS device of the TIA sits in its own cell's ring. R2 is two strings of four segments. The tran bench (``blocks/tia/benches/tran.sp``) prints its window, 500 ns since issue 18 and 2 us before, when the output never settles. See `Planted faults missed for reasons outside the fault (R9)`_.
+     - ``tests/cases/test_tapring.py::test_removed_ring_inside_an_outer_ring_fails``, with the removed ring in either place, and ``tests/cases/test_resarray.py::test_r2_netlist``. The ``[[fault]]`` entries ``guard_ring_removed``, ``r2_segment_open`` and ``cfb_one_unit_settling`` of ``signoff/tia.toml`` were all three caught in the whole run made on the tree of commit a970cf7.
+   * - R10. The CI budget did not hold on two cores.
+     - low
+     - None in the design. The CI time on 8 cores and with ``taskset -c 0,1`` is reported in the closing note of every issue that adds runs. U17 cuts the repeated runs.
+     - Reported only.
+   * - S1, S2, P1. The local A1-Cfb loop had 13 deg of phase margin, and layout parasitics broke settling.
+     - high
+     - The second stage and the Miller capacitor are resized. See `Local loop of A1 and Cfb (S1, S2, P1)`_.
+     - ``tests/cases/test_local_loop.py`` holds the loop broken at Y, with the extracted wiring capacitance, to 45 deg at C0 = 10 and 2 pF at every corner. The rows ``settling_c0_range`` and ``overshoot_c0_range`` of ``signoff/tia.toml`` run on the extracted netlist, and both were met after extraction in the whole run of commit ec6394b.
+   * - S3. PSRR of 15 dB from a reference and bias that follow VDD.
+     - medium
+     - A weak-inversion beta multiplier sets the bias, and the reference is its current in 2.3 kOhm. See `Reference and bias that follow VDD (S3)`_.
+     - The PSRR stretch row, met at 41.1 dB at worst in signoff's run on the schematic of commit 8299186 and at 36.8 dB after extraction in the whole run of commit ec6394b.
+   * - S4, P3, P4. The follower's sink was in triode, and headroom was read by device names.
+     - high
+     - The sink is resized, and no bench reads a device. See `Follower sink in triode and headroom read by device names (S4, P3, P4)`_.
+     - The ``gain_drop`` row and the 50 mV test of the schematic study (``tests/cases/test_local_loop.py``). Covered on the schematic.
+   * - P2. The start-up figure passed a dead reference.
+     - high
+     - A ``startup`` bench and row, and a start-up device in the core. See `Start-up of the self-biased reference (P2)`_.
+     - The planted fault ``startup_removed`` is caught by the startup row in signoff's run, and ``tests/cases/test_bench_figures.py`` holds the figure against stand-ins. The row reads 7.53 us after extraction in the whole run of commit ec6394b.
+   * - P5. The reference resistor's noise was invisible.
+     - high
+     - The reference source's gate is filtered from the core. See `Reference resistor noise (P5)`_.
+     - The own plain-resistor run of ``make tia-tempco``, held to 2.5 pA/rtHz.
+   * - U1. The API drew cells that the command refused.
+     - medium
+     - The checks sit beside each generator (``src/olaprimkit/params.py``), and the command's defaults are read from the generators.
+     - Every refusal case of ``tests/cases/test_refusals.py``, which holds those of every primitive, runs through the API as well as the command. ``tests/cases/test_outputs.py::test_command_defaults_are_the_generators`` holds the defaults.
+   * - U2. The sign of T0 was untested.
+     - low
+     - Tests added.
+     - ``tests/cases/test_size_cli.py::test_t0_is_printed_positive`` and ``tests/cases/test_sizing.py::test_t0_of_the_paper_example`` (150 ns).
+   * - U3. A failing worker of the libs.tech run crashed the run.
+     - low
+     - A failing worker reports its corner.
+     - ``tests/cases/test_tempco.py::test_a_failing_worker_reports_its_corner``, for a simulation error and for a simulator that cannot be started.
+   * - U4. The LU.2 limit could move by 1 nm, and its message said 15 um.
+     - medium
+     - The message names 14 um.
+     - ``tests/cases/test_refusals.py``. A row exactly 14 um from its ring is drawn and one 1 nm further is refused, on either axis.
+   * - U5. The grid tolerance of a length was untested.
+     - low
+     - Tests added.
+     - ``tests/cases/test_refusals.py``. A length half the tolerance past the minimum, the maximum or a grid point is taken, and one twice the tolerance past is refused.
+   * - U6. A second pole of 0.5 Hz could be refused.
+     - medium
+     - The pole is taken, and the -3 dB bandwidth there is f_co (0 MHz was printed before).
+     - ``tests/cases/test_sizing.py::test_second_pole_of_half_a_hertz_is_taken``, which also holds the bandwidth.
+   * - U7. ``tap_row`` had no caller.
+     - low
+     - Removed.
+     - Nothing to cover.
+   * - U8. The content of the libs.tech run's corner library was untested.
+     - medium
+     - Tests added.
+     - ``tests/cases/test_tempco.py::test_corner_library_holds_the_corner_and_nothing_else``, at each process.
+   * - U9. A C0 outside the printed range went unsaid.
+     - medium
+     - ``olaprim size tia`` prints one more line that names the bound that C0 breaks.
+     - ``tests/cases/test_size_cli.py``, with C0 on the lower bound, just past it and just inside it, and just past and just inside the upper bound.
+   * - U10. An empty ratio term was called out of range.
+     - low
+     - The command names the empty term.
+     - ``tests/cases/test_refusals.py::test_empty_ratio_term_is_named``.
+   * - U11. An interdigitated pair of one or two fingers a device stopped ``olaprim pair`` with a traceback. It was found by a sweep of generator calls while the review table was written.
+     - medium
+     - Refused as bad input.
+     - The cases in ``tests/cases/test_refusals.py``, with three fingers accepted.
+   * - U12. A mirror refused any row of more than 200 fingers in all (the sum of the ratio terms times the fingers a unit), although the option table allowed each value.
+     - medium
+     - The limit is given in the option table and in the message.
+     - ``tests/cases/test_refusals.py``.
+   * - U13. An unwritable output (``-o /proc/y.gds``, an existing folder as ``-o``, or an existing folder in place of ``F.spice``) gave a Python traceback and status 1, and could leave ``F.gds`` without its netlist.
+     - medium
+     - One line and exit status 2, with nothing written. The three files are written aside and moved into place when all three are done. ``Cell.write()`` raises a ValueError naming the path.
+     - ``tests/cases/test_refusals.py``.
+   * - U14. ``--w 5.003`` was refused without the allowed range.
+     - low
+     - The message gives the allowed range.
+     - ``tests/cases/test_refusals.py``.
+   * - U15. The row-to-ring refusal was raised after the whole row was drawn, and named ``w`` when the finger count was the cause.
+     - low
+     - The row's extent is computed first, and the refusal names the option that makes the row too long.
+     - ``tests/cases/test_refusals.py``.
+   * - U16. Four mutants of ``src/olaprimkit`` survived the whole pytest suite. They were a caparray via3 cross arm 130 nm short, licon.11 read as 56 (which makes the gate pitch at l = 0.5 um alternate between 780 and 785 nm), the caparray met4 cross narrowed from 1.2 to 0.8 um, and ``python -m olaprimkit.tempco --table dc`` raising a TypeError.
+     - high
+     - A short test for each.
+     - ``tests/cases/test_caparray.py``, ``test_mos.py`` and ``test_tempco.py``.
+   * - U17. The TIA took 28 minutes of CI with ``taskset -c 0,1``, against a budget of about 12 minutes a block on 2 cores.
+     - low
+     - Repeated runs are cut. The row ``overshoot`` of ``signoff/tia.toml`` reads the overshoot at the corner's own C0 of 10 pF from the corner's tran run, so ``overshoot_c0_range`` no longer repeats that run at 10 pF. Each level of the tran bench's input pulse is held for 0.5 us instead of 2 us, after a long run showed that OUT no longer moves at the end of the shorter window (see `Tran window`_). ``tests/cases/test_tia_model.py`` makes one ``signoff sim`` call, and so one extraction, for its three benches instead of three. ``make test`` prints the time of each step, pytest's slowest tests and each bench's run count and time.
+     - The steps of ``make test`` on a fresh clone of commit 6bb3ef6 with ``taskset -c 0,1`` took 1479 s, and the signoff run's tran bench 1155 s of its 1481 s of simulation.
+
+The sections below give the cases of the second review of the plan where they held for the plan. Each was checked by the shortest simulation that shows it, on the kit's models in ngspice 45.
 
 Reference divider noise
 -----------------------
@@ -22,7 +166,7 @@ Local loop of A1 and Cfb (S1, S2, P1)
 
 On the first schematic the loop that A1 forms with Cfb, broken at Y, had 13 deg of phase margin at 54 MHz, and 7 deg with 100 fF on Y and X1, 50 fF from FB to IN and 300 fF on TAIL (both rerun here on that schematic at tt_27 with the library that signoff loads). The R2 loop's bench could not see it, because it breaks only the R2 path, and a probe at Y cannot be placed on the extracted netlist.
 
-Fix: the second stage is 96/0.5 um at 360 uA, the Miller capacitor 17 x 17 um, and the second-stage load sits on its own bias line. ``blocks/tia/study/local_loop.py`` breaks the loop at Y with the estimated parasitics, and ``tests/cases/test_local_loop.py`` holds it to 45 deg at every corner at C0 = 10 and 2 pF. With the estimated parasitics (100 fF on Y and X1, 50 fF from FB to IN, 300 fF on TAIL) the worst was 47.0 deg at ss_85_rclow with C0 = 2 pF and 54.0 deg there at 10 pF (commit 8299186). The study now takes every wiring capacitor of the extracted netlist instead, and ``study/local_loop.md`` (commit fd0314d) records 49.1 deg at ss_85_rclow with C0 = 2 pF. The probe deck is held against a one-pole stand-in solved by hand. On the extracted netlist the rows ``settling_c0_range`` and ``overshoot_c0_range`` of ``signoff/tia.toml`` hold settling to 300 ns at C0 = 2, 5 and 20 pF and overshoot to 15% at C0 = 2, 5, 10 and 20 pF. In signoff's run on the schematic of commit 8299186 they were met (190.0 ns at sf_m40_rchigh and 11.1% at ss_85_rclow, both at 20 pF). In the whole signoff run of commit ec6394b they are met on the extracted netlist, with 190.8 ns at sf_m40_rchigh and C0 = 2 pF and 11.2% at ss_85_rclow and C0 = 20 pF, and their pending rows are dropped.
+Fix: the second stage is 96/0.5 um at 360 uA, the Miller capacitor 17 x 17 um, and the second-stage load sits on its own bias line. ``blocks/tia/study/local_loop.py`` breaks the loop at Y with the estimated parasitics, and ``tests/cases/test_local_loop.py`` holds it to 45 deg at every corner at C0 = 10 and 2 pF. With the estimated parasitics (100 fF on Y and X1, 50 fF from FB to IN, 300 fF on TAIL) the worst was 47.0 deg at ss_85_rclow with C0 = 2 pF and 54.0 deg there at 10 pF (commit 8299186). The study now takes every wiring capacitor of the extracted netlist instead, and ``study/local_loop.md`` (commit fd0314d) records 49.1 deg at ss_85_rclow with C0 = 2 pF. The probe deck is held against a one-pole stand-in solved by hand. On the extracted netlist the rows ``settling_c0_range`` and ``overshoot_c0_range`` of ``signoff/tia.toml`` hold settling to 300 ns at C0 = 2, 5 and 20 pF and overshoot to 15% at C0 = 2, 5, 10 and 20 pF (since issue 18 the 10 pF figure is the row ``overshoot``, read from each corner's own tran run). In signoff's run on the schematic of commit 8299186 they were met (190.0 ns at sf_m40_rchigh and 11.1% at ss_85_rclow, both at 20 pF). In the whole signoff run of commit ec6394b they are met on the extracted netlist, with 190.8 ns at sf_m40_rchigh and C0 = 2 pF and 11.2% at ss_85_rclow and C0 = 20 pF, and their pending rows are dropped.
 
 Reference and bias that follow VDD (S3)
 ---------------------------------------
@@ -60,3 +204,8 @@ Reference resistor noise (P5)
 ngspice gives the reference resistor's body no thermal noise, so signoff's noise row cannot see it.
 
 Fix: the own run with every res_xhigh_po as a plain resistor covers it, and the reference is 2.3 kOhm at about 96 uA. The core's own noise is filtered from the reference source's gate by about 0.3 MOhm and 5 pF. In the own run on commit 8299186 the worst was 2.02 pA/rtHz at ff_85_rclow. Its deck there, rerun once with per-device contributions, gives 1.14 pA/rtHz for R2, 0.65 for the filter resistor, 0.56 for the reference resistor and 0.32 for the core resistor, and 0.67 and 0.65 pA/rtHz for the core's diode and the reference source.
+
+Tran window
+-----------
+
+Until issue 18 the tran bench held each level of its input pulse for 2 us, and the 70 tran runs of a whole signoff run took 87% of its simulation time, 1155 s of 1481 s in the run of commit 6bb3ef6 with ``taskset -c 0,1``. The slowest edge of that commit's whole run settled in 190.8 ns, at sf_m40_rchigh with C0 = 2 pF. ``blocks/tia/study/tran_window.py`` reran that corner's deck and the most ringing one (ss_85_rclow, C0 = 20 pF) with each level held for 8 us. At 0.5 us after each edge OUT was within 1 nV of its value 8 us after the edge, against 0.01% of the step (44 and 33 uV), while 150 ns after the edge it was still 1.8 to 2.0 mV and 0.38 mV away. ``blocks/tia/study/tran_window.md`` gives the table. Each level is now held for 0.5 us, which leaves 0.3 us after the slowest edge, and a loop that never enters the band prints 500 ns.

@@ -1,11 +1,17 @@
 """Drawing and the result of every generator call: layout, netlist and pins."""
 
+import contextlib
 import os
+import uuid
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
 from . import tech
+
+
+class WriteError(ValueError):
+    """An output that cannot be written; the message names the path."""
 
 
 class Drawing:
@@ -88,18 +94,53 @@ class Cell:
         return [pin.name for pin in self.pins]
 
     def write(self, gds_path):
-        """Write F.gds, F.spice and F.pins beside each other."""
+        """Write F.gds, F.spice and F.pins beside each other, all three or none.
+
+        Each file goes to a temporary name in the same folder and is moved into place once all three are written.
+        An output that cannot be written raises a WriteError, a ValueError naming the path.
+        """
         stem, _ = os.path.splitext(gds_path)
+        targets = [gds_path, stem + ".spice", stem + ".pins"]
+        for target in targets:
+            if os.path.isdir(target):
+                raise WriteError(f"cannot write {target}: it is a folder")
+        folder = os.path.dirname(gds_path) or "."
+        token = uuid.uuid4().hex[:8]
+        temporary = [os.path.join(folder, f".{os.path.basename(target)}.{token}.tmp") for target in targets]
+        writers = [self._write_gds, self._write_spice, self._write_pins]
+        try:
+            for writer, path, target in zip(writers, temporary, targets):
+                writer(path)
+            for path, target in zip(temporary, targets):
+                os.replace(path, target)
+        except (OSError, RuntimeError) as error:
+            for path in temporary:
+                with contextlib.suppress(OSError):
+                    os.remove(path)
+            if isinstance(error, OSError) and error.strerror:
+                reason = error.strerror
+            else:
+                reason = str(error).splitlines()[0]
+            raise WriteError(f"cannot write {target}: {reason}") from error
+        return targets
+
+    def _write_gds(self, path):
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
         options.write_context_info = False
         options.gds2_write_timestamps = False
-        self.layout.write(gds_path, options)
-        with open(stem + ".spice", "w") as handle:
+        # the file is opened here first, because klayout reports one it cannot open as a bare RuntimeError
+        with open(path, "wb"):
+            pass
+        self.layout.write(path, options)
+
+    def _write_spice(self, path):
+        with open(path, "w") as handle:
             handle.write(self.spice)
-        with open(stem + ".pins", "w") as handle:
+
+    def _write_pins(self, path):
+        with open(path, "w") as handle:
             handle.write("".join(pin.line() + "\n" for pin in self.pins))
-        return [gds_path, stem + ".spice", stem + ".pins"]
 
 
 def finish(drawing, spice, pins):

@@ -9,6 +9,7 @@ import sys
 from . import check as check_module
 from . import sizing
 from . import tapring as tapring_module
+from .cell import WriteError
 from .params import ParameterError
 from .primitives import caparray as caparray_module
 from .primitives import mirror as mirror_module
@@ -65,6 +66,8 @@ def _output(path):
     if not path.endswith(".gds"):
         raise Refusal(f"-o: '{path}' must name a .gds file")
     folder = os.path.dirname(path) or "."
+    if os.path.exists(folder) and not os.path.isdir(folder):
+        raise Refusal(f"-o: '{folder}' is not a folder")
     if not os.path.isdir(folder):
         raise Refusal(f"-o: folder '{folder}' does not exist")
     return path, os.path.splitext(os.path.basename(path))[0]
@@ -333,8 +336,12 @@ def main(argv=None):
     if args.command == "size":
         print(report)
         return 0
-    for written in cell.write(path):
-        print(written)
+    try:
+        written = cell.write(path)
+    except WriteError as error:
+        print(f"olaprim: -o: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(written))
     return 0
 
 

@@ -23,8 +23,8 @@ PLACEHOLDERS = ("run", "rows", "stretch", "area", "plots")
 ZT_ROWS = ("transimpedance", "bandwidth")
 STEP_ROWS = ("settling",)
 TYPICAL = "tt_27"
-# the tran bench's istep pulse rises at 0.1 us and falls at 2.1 us; each panel shows 0.6 us from just before an edge
-EDGES = ((0.0, 0.7e-6, "rising edge"), (2.0e-6, 2.7e-6, "falling edge"))
+# the tran bench's istep pulse rises at 0.1 us and falls at 0.6 us; each panel shows 0.6 us from just before an edge
+EDGES = ((0.0, 0.6e-6, "rising edge"), (0.5e-6, 1.1e-6, "falling edge"))
 
 WORST_TOLERANCE = 0.01
 TIE_TOLERANCE = 0.001

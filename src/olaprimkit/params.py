@@ -45,7 +45,8 @@ def length(name, value, low_nm, high_nm):
     if not low_nm - TOLERANCE_NM <= nm <= high_nm + TOLERANCE_NM:
         raise ParameterError(name, f"{shown(value)} um is outside {span}")
     if abs(nm - tech.snap(nm)) > TOLERANCE_NM:
-        raise ParameterError(name, f"{shown(value)} um is off the {tech.GRID} nm grid")
+        raise ParameterError(name, f"{shown(value)} um is off the {tech.GRID} nm grid; give {span} on the "
+                                   f"{tech.GRID} nm grid")
     return tech.snap(nm) / 1000
 
 

@@ -21,7 +21,7 @@ def values(tmp_path, lines):
 def full(first, second):
     """Every C0 of tt_27 with both edges, the 20 pF overshoots in the order given."""
     lines = ["settling,tt_27,103.7,ns,layout", "settling,tt_27,106.1,ns,layout", "settling,ss_85,200,ns,layout",
-             "overshoot_c0_range,tt_27 c0=10p,0.0,%,layout"]
+             "overshoot,tt_27,0.0,%,layout"]
     for c0 in ("2p", "5p", "20p"):
         lines += [f"settling_c0_range,tt_27 c0={c0},140,ns,layout", f"settling_c0_range,tt_27 c0={c0},141,ns,layout"]
     lines += ["overshoot_c0_range,tt_27 c0=2p,0.0,%,layout", "overshoot_c0_range,tt_27 c0=5p,0.0,%,layout",

@@ -104,3 +104,34 @@ def test_pfet_cells_sit_in_one_nwell(fingers, dummies):
 def test_nfet_cells_have_no_nwell():
     cell = olaprimkit.mos(dev="nfet_01v8")
     assert cell.layout.find_layer(*tech.LAYERS["nwell"]) is None
+
+
+# licon.1, licon.11 and licon.5c of the rule manual, in nm
+LICON_SIZE = 170
+LICON_TO_GATE = 55
+DIFF_ENCLOSURE_OF_LICON = 60
+
+
+@pytest.mark.parametrize("builder, kwargs", [
+    (olaprimkit.mos, {"l": 0.5, "fingers": 6, "dummies": 1}),
+    (olaprimkit.mos, {"l": 0.15, "fingers": 5, "dummies": 2}),
+    (olaprimkit.mos, {"dev": "pfet_01v8", "l": 1.0, "fingers": 4, "dummies": 1}),
+    (olaprimkit.mirror, {"l": 0.5, "ratio": (1, 2)}),
+    (olaprimkit.mirror, {"l": 0.37, "ratio": (1, 1), "fingers": 4}),
+], ids=["mos_l0p5", "mos_l0p15", "mos_l1_p", "mirror_l0p5", "mirror_l0p37"])
+def test_gate_pitch_is_set_by_the_licon_rules(builder, kwargs):
+    cell = builder(**kwargs)
+    l = round(kwargs["l"] * 1000)
+    diff = layer_region(cell, "diff")
+    gates = sorted((p.bbox() for p in (layer_region(cell, "poly") & diff).each()), key=lambda box: box.left)
+    assert len(gates) >= 4
+    assert {gate.width() for gate in gates} == {l}
+    assert {right.left - left.left for left, right in zip(gates, gates[1:])} == {l + 2 * LICON_TO_GATE + LICON_SIZE}
+    assert gates[0].left - diff.bbox().left == DIFF_ENCLOSURE_OF_LICON + LICON_SIZE + LICON_TO_GATE
+    assert diff.bbox().right - gates[-1].right == DIFF_ENCLOSURE_OF_LICON + LICON_SIZE + LICON_TO_GATE
+
+    # every licon column between two gates sits exactly licon.11 from both
+    licons = [p.bbox() for p in (layer_region(cell, "licon") & diff).each()]
+    for left, right in zip(gates, gates[1:]):
+        between = {(licon.left, licon.right) for licon in licons if left.right < licon.left < right.left}
+        assert between == {(left.right + LICON_TO_GATE, right.left - LICON_TO_GATE)}

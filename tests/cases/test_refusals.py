@@ -1,13 +1,18 @@
+import errno
+import os
 import subprocess
 import sys
 
-import klayout.db as kdb
 import pytest
 
 import olaprimkit
 from olaprimkit import params, tech
 from olaprimkit.cell import Cell
-from olaprimkit.primitives.frame import TAP_REACH, check_tap_reach
+from olaprimkit.primitives import frame
+from olaprimkit.primitives import mirror as mirror_module
+from olaprimkit.primitives import mos as mos_module
+from olaprimkit.primitives import pair as pair_module
+from olaprimkit.primitives.frame import TAP_REACH
 
 MIRROR = ["mirror", "--dev", "nfet_01v8", "--w", "2", "--l", "1", "--ratio", "1:4", "--dummies", "1"]
 PAIR = ["pair", "--dev", "pfet_01v8", "--style", "common-centroid", "--fingers", "8", "--guard", "ntap"]
@@ -44,7 +49,7 @@ REFUSED = [
     ("ntap around an nfet", swap(swap(PAIR, "--dev", "nfet_01v8"), "--guard", "ntap"), "--guard"),
     ("ptap around a pfet", swap(PAIR, "--guard", "ptap"), "--guard"),
     ("unknown style", swap(PAIR, "--style", "spiral"), "--style"),
-    ("diffusion beyond tap reach", PAIR + ["--w", "100", "--fingers", "30"], "--w"),
+    ("diffusion beyond tap reach", PAIR + ["--w", "100", "--fingers", "30"], "--fingers"),
     ("interdigitated pair of one finger a device", swap(swap(PAIR, "--style", "interdigitated"), "--fingers", "1"),
      "--fingers"),
     ("interdigitated pair of two fingers a device", swap(swap(PAIR, "--style", "interdigitated"), "--fingers", "2"),
@@ -99,7 +104,60 @@ REFUSED += [
     ("mos, garbled dummies", swap(MOS, "--dummies", "one"), "--dummies"),
     ("mos, ntap around an nfet", MOS + ["--guard", "ntap"], "--guard"),
     ("mos, ptap around a pfet", swap(PMOS, "--guard", "ptap"), "--guard"),
-    ("mos, diffusion beyond tap reach", swap(swap(MOS, "--w", "100"), "--fingers", "40"), "--w"),
+    ("mos, diffusion beyond tap reach", swap(swap(MOS, "--w", "100"), "--fingers", "40"), "--fingers"),
+]
+
+
+def given(args, option, value):
+    """args with option set to value, in place or added."""
+    return swap(args, option, value) if option in args else args + [option, value]
+
+
+# rows of a mirror: the sum of the ratio terms times the fingers a unit
+ROW_FINGERS = [
+    ("mirror row of 400 fingers", given(given(MIRROR, "--ratio", "1:1"), "--fingers", "200"), 400),
+    ("mirror row of 216 fingers", given(given(MIRROR, "--ratio", "33:3"), "--fingers", "6"), 216),
+    ("mirror row of 1040 fingers", given(given(MIRROR, "--ratio", "1:64:1:64"), "--fingers", "8"), 1040),
+    ("mirror row of 202 fingers", given(given(MIRROR, "--ratio", "37:64"), "--fingers", "2"), 202),
+]
+REFUSED += [(case, args, "--ratio") for case, args, _ in ROW_FINGERS]
+
+# rows just past the tap reach of their ring, with the advice of each refusal; the nearer axis names the option
+REACH_REFUSED = [
+    ("mos, W one step past the reach", given(given(MOS, "--w", "23.645"), "--fingers", "40"), "--w",
+     "a W of at most 23.64 um fits"),
+    ("mos, one finger past the reach", given(given(MOS, "--w", "30"), "--fingers", "31"), "--fingers",
+     "at most 30 fingers fit with 1 dummy at each end"),
+    ("mos, one finger past a row on the reach", given(given(given(MOS, "--w", "30"), "--l", "2.935"), "--fingers", "7"),
+     "--fingers", "at most 6 fingers fit with 1 dummy at each end"),
+    ("mos, no finger count short enough", given(given(given(MOS, "--w", "100"), "--l", "20"), "--fingers", "2"), "--w",
+     "no finger count makes the row short enough"),
+    ("mirror, W one step past the reach", given(given(MIRROR, "--w", "23.645"), "--fingers", "8"), "--w",
+     "a W of at most 23.64 um fits"),
+    ("mirror, fingers a unit past the reach", given(given(given(MIRROR, "--w", "30"), "--ratio", "1:1"), "--fingers",
+                                                   "10"),
+     "--fingers", "at most 8 fingers a unit fit with 1 dummy at each end"),
+    ("mirror, ratio past the reach", given(given(MIRROR, "--w", "30"), "--ratio", "1:9"), "--ratio",
+     "the terms may add up to at most 9 at 2 fingers a unit with 1 dummy at each end"),
+    ("pair, W one step past the reach", given(given(PAIR, "--w", "22.245"), "--fingers", "30"), "--w",
+     "a W of at most 22.24 um fits"),
+    ("pair, fingers past the reach", given(given(PAIR, "--w", "30"), "--fingers", "16"), "--fingers",
+     "at most 14 fingers a device fit with 1 dummy at each end"),
+    ("interdigitated pair, one finger past the reach",
+     given(given(given(PAIR, "--style", "interdigitated"), "--w", "30"), "--fingers", "16"), "--fingers",
+     "at most 15 fingers a device fit with 1 dummy at each end"),
+]
+REFUSED += [(case, args, option) for case, args, option, _ in REACH_REFUSED]
+
+# a length off the grid: each check of a length gives its range
+OFF_GRID = [
+    ("mos W", MOS, "--w", "5.003", "5.005", "0.42 to 100 um"),
+    ("mos L", MOS, "--l", "0.503", "0.505", "0.15 to 20 um"),
+    ("mirror W", MIRROR, "--w", "5.003", "5.005", "0.42 to 100 um"),
+    ("pair L", PAIR, "--l", "0.503", "0.505", "0.15 to 20 um"),
+    ("resarray L", R2, "--l", "6.503", "6.505", "0.55 to 100 um"),
+    ("caparray W", CFB, "--w", "5.003", "5.005", "2 to 30 um"),
+    ("caparray L", CFB, "--l", "5.003", "5.005", "2 to 30 um"),
 ]
 
 
@@ -174,28 +232,130 @@ def test_tap_reach_message_says_what_is_refused(run):
     assert f"{TAP_REACH / 1000:g} um" in err[0] and "LU.2" in err[0]
 
 
-def reach_cell(half_x, half_y, margin=1000):
-    """A diffusion box whose middle lies half_x + margin and half_y + margin from the outer edge of its tap."""
-    layout = kdb.Layout()
-    layout.dbu = tech.DBU_UM
-    top = layout.create_cell("reach")
-    top.shapes(layout.layer(*tech.LAYERS["diff"])).insert(kdb.Box(0, 0, 2 * half_x, 2 * half_y))
-    outer = kdb.Region(kdb.Box(-margin, -margin, 2 * half_x + margin, 2 * half_y + margin))
-    inner = kdb.Region(kdb.Box(-margin // 2, -margin // 2, 2 * half_x + margin // 2, 2 * half_y + margin // 2))
-    top.shapes(layout.layer(*tech.LAYERS["tap"])).insert(outer - inner)
-    return Cell("reach", layout, top, "", [])
+def layer_box(cell, layer):
+    box = cell.top.bbox_per_layer(cell.layout.find_layer(*tech.LAYERS[layer]))
+    return (box.left, box.bottom, box.right, box.top)
 
 
-@pytest.mark.parametrize("near, far", [(TAP_REACH, 30000), (30000, TAP_REACH)])
-def test_row_on_the_tap_reach_is_drawn(near, far):
-    check_tap_reach(reach_cell(near - 1000, far - 1000))
+def planned(monkeypatch, generator, kwargs):
+    """The cell and every ring plan its generator made before drawing it."""
+    plans = []
+    plan = frame.ring_plan
+
+    def spy(*args):
+        plans.append(plan(*args))
+        return plans[-1]
+
+    monkeypatch.setattr(frame, "ring_plan", spy)
+    return generator(**kwargs), plans
 
 
-@pytest.mark.parametrize("near, far", [(TAP_REACH + 1, 30000), (30000, TAP_REACH + 1)])
-def test_row_one_nm_past_the_tap_reach_is_refused(near, far):
+ON_THE_REACH = [
+    ("across the row", {"w": 23.64, "fingers": 40}, "w", {"w": 23.645}),
+    ("along the row", {"w": 30, "l": 2.935, "fingers": 6}, "fingers", {"fingers": 7}),
+]
+
+
+@pytest.mark.parametrize("axis, kwargs, name, past", ON_THE_REACH, ids=[c[0] for c in ON_THE_REACH])
+def test_row_on_the_tap_reach_is_drawn(axis, kwargs, name, past):
+    cell = olaprimkit.mos(**kwargs)
+    assert frame.tap_distance(layer_box(cell, "diff"), layer_box(cell, "tap")) == TAP_REACH
+
+
+@pytest.mark.parametrize("axis, kwargs, name, past", ON_THE_REACH, ids=[c[0] for c in ON_THE_REACH])
+def test_row_one_step_past_the_tap_reach_is_refused(axis, kwargs, name, past):
     with pytest.raises(params.ParameterError) as caught:
-        check_tap_reach(reach_cell(near - 1000, far - 1000))
-    assert caught.value.name == "w"
+        olaprimkit.mos(**{**kwargs, **past})
+    assert caught.value.name == name
+
+
+PLANNED_SIZES = [
+    ("mos", {}),
+    ("mos", {"dev": "pfet_01v8", "w": 0.42, "l": 0.15, "fingers": 1, "dummies": 0}),
+    ("mos", {"dev": "pfet_01v8", "w": 1, "l": 1, "fingers": 3, "dummies": 2}),
+    ("mos", {"w": 5, "l": 0.5, "fingers": 32, "dummies": 1}),
+    ("mos", {"w": 12.5, "l": 0.5, "fingers": 16, "dummies": 8}),
+    ("mos", {"w": 23.64, "l": 0.5, "fingers": 40}),
+    ("mos", {"w": 30, "l": 2.935, "fingers": 6}),
+    ("mos", {"w": 100, "l": 20, "fingers": 1, "dummies": 0}),
+    ("mirror", {}),
+    ("mirror", {"w": 5, "l": 0.5, "ratio": (1, 1, 2), "fingers": 4}),
+    ("mirror", {"dev": "pfet_01v8", "w": 10, "l": 0.5, "ratio": (1, 6, 18, 1)}),
+    ("mirror", {"w": 30, "l": 1, "ratio": (1, 8), "dummies": 1}),
+    ("mirror", {"w": 23.64, "l": 1, "ratio": (1, 4), "fingers": 8, "dummies": 0}),
+    ("mirror", {"w": 0.42, "l": 0.15, "ratio": (3, 1), "fingers": 6, "dummies": 8}),
+    ("pair", {}),
+    ("pair", {"style": "interdigitated", "fingers": 3, "dummies": 0}),
+    ("pair", {"w": 50, "l": 0.5, "fingers": 8}),
+    ("pair", {"w": 22.24, "fingers": 30}),
+    ("pair", {"dev": "nfet_01v8", "style": "interdigitated", "w": 30, "fingers": 15}),
+    ("pair", {"dev": "nfet_01v8", "w": 1, "l": 4, "fingers": 2, "dummies": 3}),
+]
+
+
+@pytest.mark.parametrize("command, kwargs", PLANNED_SIZES)
+def test_ring_is_planned_exactly_as_drawn(monkeypatch, command, kwargs):
+    cell, plans = planned(monkeypatch, getattr(olaprimkit, command), kwargs)
+    drawn = (layer_box(cell, "diff"), layer_box(cell, "tap"))
+    assert plans == [drawn]
+    assert frame.tap_distance(*plans[0]) == frame.tap_distance(*drawn)
+
+
+def no_drawing(*args, **kwargs):
+    raise AssertionError("the row was drawn")
+
+
+def without_drawing(monkeypatch):
+    for module in (mos_module, mirror_module, pair_module):
+        monkeypatch.setattr(module, "draw_row", no_drawing)
+
+
+@pytest.mark.parametrize("case, args, option", [(c, a, o) for c, a, o, _ in REACH_REFUSED]
+                         + [(c, a, "--ratio") for c, a, _ in ROW_FINGERS],
+                         ids=[c[0] for c in REACH_REFUSED] + [c[0] for c in ROW_FINGERS])
+def test_refused_before_the_row_is_drawn(monkeypatch, case, args, option):
+    without_drawing(monkeypatch)
+    refused_by_api(args, option)
+
+
+@pytest.mark.parametrize("command", ["mos", "mirror", "pair"])
+def test_rows_are_drawn_by_draw_row(monkeypatch, command):
+    without_drawing(monkeypatch)
+    with pytest.raises(AssertionError, match="the row was drawn"):
+        getattr(olaprimkit, command)()
+
+
+@pytest.mark.parametrize("case, args, option, advice", REACH_REFUSED, ids=[c[0] for c in REACH_REFUSED])
+def test_tap_reach_refusal_names_the_option_and_its_limit(run, case, args, option, advice):
+    status, out, err = run(*args, "-o", "cell.gds")
+    assert status == 2 and len(err) == 1
+    assert err[0].startswith(f"olaprim: {option}: ") and advice in err[0] and "LU.2" in err[0]
+    error = refused_by_api(args, option)
+    assert advice in str(error) and "LU.2" in str(error)
+
+
+@pytest.mark.parametrize("case, args, count", ROW_FINGERS, ids=[c[0] for c in ROW_FINGERS])
+def test_mirror_row_limit_gives_the_limit_and_the_count(run, case, args, count):
+    status, out, err = run(*args, "-o", "cell.gds")
+    assert status == 2 and len(err) == 1
+    error = refused_by_api(args, "--ratio")
+    for text in (err[0], str(error)):
+        assert f"a row of {count} fingers" in text and f"at most {tech.FINGERS_MAX}" in text
+        assert "the sum of the ratio terms times the fingers a unit, dummies not counted" in text
+
+
+@pytest.mark.parametrize("case, args, option, off, on, span", OFF_GRID, ids=[c[0] for c in OFF_GRID])
+def test_off_grid_length_gives_the_range(run, tmp_path, case, args, option, off, on, span):
+    status, out, err = run(*given(args, option, off), "-o", "cell.gds")
+    assert status == 2 and len(err) == 1
+    error = refused_by_api(given(args, option, off), option)
+    for text in (err[0], str(error)):
+        assert f"{off} um is off the 5 nm grid; give {span} on the 5 nm grid" in text
+    assert list(tmp_path.iterdir()) == []
+
+    status, out, err = run(*given(args, option, on), "-o", "cell.gds")
+    assert status == 0, err
+    assert api_call(given(args, option, on)).pin_names
 
 
 def test_tap_reach_is_lu2_less_a_micron():
@@ -265,6 +425,22 @@ ACCEPTED = [
     ("mos, dummies at 8", swap(MOS, "--dummies", "8")),
     ("mos, pfet in its ntap ring", PMOS),
     ("mos, wide and short row", swap(swap(MOS, "--w", "1"), "--fingers", "60")),
+    ("mirror row of 200 fingers, 1:1", given(given(MIRROR, "--ratio", "1:1"), "--fingers", "100")),
+    ("mirror row of 200 fingers, 1:4", given(MIRROR, "--fingers", "40")),
+    ("mirror row of 200 fingers, 36:64", given(given(MIRROR, "--ratio", "36:64"), "--fingers", "2")),
+    ("mirror row of 200 fingers and 16 dummies", given(given(given(MIRROR, "--ratio", "1:1"), "--fingers", "100"),
+                                                      "--dummies", "8")),
+    ("mos, W on the reach", given(given(MOS, "--w", "23.64"), "--fingers", "40")),
+    ("mos, fingers within the reach", given(given(MOS, "--w", "30"), "--fingers", "30")),
+    ("mos, fingers on the reach", given(given(given(MOS, "--w", "30"), "--l", "2.935"), "--fingers", "6")),
+    ("mirror, W on the reach", given(given(MIRROR, "--w", "23.64"), "--fingers", "8")),
+    ("mirror, fingers a unit within the reach", given(given(given(MIRROR, "--w", "30"), "--ratio", "1:1"),
+                                                      "--fingers", "8")),
+    ("mirror, ratio within the reach", given(given(MIRROR, "--w", "30"), "--ratio", "1:8")),
+    ("pair, W on the reach", given(given(PAIR, "--w", "22.24"), "--fingers", "30")),
+    ("pair, fingers within the reach", given(given(PAIR, "--w", "30"), "--fingers", "14")),
+    ("interdigitated pair, fingers within the reach",
+     given(given(given(PAIR, "--style", "interdigitated"), "--w", "30"), "--fingers", "15")),
 ]
 
 
@@ -280,3 +456,78 @@ def test_accepted(run, tmp_path, case, args):
 def test_accepted_by_the_api(case, args):
     cell = api_call(args)
     assert cell.pin_names
+
+
+UNWRITABLE = [
+    ("a folder that takes no files", "/proc/y.gds", [], "/proc/y.gds"),
+    ("a folder as the layout", "cell.gds", ["cell.gds"], "cell.gds"),
+    ("a folder as the netlist", "cell.gds", ["cell.spice"], "cell.spice"),
+]
+
+
+@pytest.mark.parametrize("case, output, folders, named", UNWRITABLE, ids=[c[0] for c in UNWRITABLE])
+def test_unwritable_output_is_refused(run, tmp_path, case, output, folders, named):
+    for folder in folders:
+        (tmp_path / folder).mkdir()
+    status, out, err = run(*MIRROR, "-o", output)
+    assert status == 2 and out == [] and len(err) == 1
+    assert err[0].startswith("olaprim: -o: ") and named in err[0]
+    assert sorted(p.name for p in tmp_path.iterdir()) == sorted(folders)
+    assert all(list((tmp_path / folder).iterdir()) == [] for folder in folders)
+    assert not os.path.exists("/proc/y.gds")
+
+
+@pytest.mark.parametrize("case, output, folders, named", UNWRITABLE, ids=[c[0] for c in UNWRITABLE])
+def test_unwritable_output_is_refused_by_the_api(tmp_path, monkeypatch, case, output, folders, named):
+    monkeypatch.chdir(tmp_path)
+    for folder in folders:
+        (tmp_path / folder).mkdir()
+    cell = olaprimkit.mirror(name="cell")
+    with pytest.raises(ValueError, match=named):
+        cell.write(output)
+    assert sorted(p.name for p in tmp_path.iterdir()) == sorted(folders)
+
+
+def test_output_under_a_file_is_refused(run, tmp_path):
+    (tmp_path / "plain").write_text("")
+    status, out, err = run(*MIRROR, "-o", "plain/cell.gds")
+    assert status == 2 and len(err) == 1 and "-o" in err[0] and "'plain' is not a folder" in err[0]
+    with pytest.raises(ValueError, match="plain/cell.gds"):
+        olaprimkit.mirror(name="cell").write(str(tmp_path / "plain" / "cell.gds"))
+    assert [p.name for p in tmp_path.iterdir()] == ["plain"]
+
+
+def test_write_into_a_missing_folder_names_the_path(tmp_path):
+    path = str(tmp_path / "nothere" / "cell.gds")
+    with pytest.raises(ValueError, match=path):
+        olaprimkit.mirror(name="cell").write(path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failure_at_the_last_file_leaves_nothing(run, tmp_path, monkeypatch):
+    def full(self, path):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    monkeypatch.setattr(Cell, "_write_pins", full)
+    status, out, err = run(*MIRROR, "-o", "cell.gds")
+    assert status == 2 and out == [] and len(err) == 1
+    assert "cell.pins" in err[0] and os.strerror(errno.ENOSPC) in err[0]
+    with pytest.raises(ValueError, match="cell.pins"):
+        olaprimkit.mirror(name="cell").write(str(tmp_path / "cell.gds"))
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_output_into_a_writable_folder(run, tmp_path):
+    (tmp_path / "out").mkdir()
+    status, out, err = run(*MIRROR, "-o", "out/cell.gds")
+    assert status == 0, err
+    assert out == ["out/cell.gds", "out/cell.spice", "out/cell.pins"]
+    assert sorted(p.name for p in (tmp_path / "out").iterdir()) == ["cell.gds", "cell.pins", "cell.spice"]
+
+    (tmp_path / "api").mkdir()
+    path = str(tmp_path / "api" / "cell.gds")
+    written = api_call(MIRROR + ["--name", "cell"]).write(path)
+    assert written == [path, path[:-4] + ".spice", path[:-4] + ".pins"]
+    for name in ("cell.gds", "cell.pins"):
+        assert (tmp_path / "api" / name).read_bytes() == (tmp_path / "out" / name).read_bytes()
+    assert sorted(p.name for p in (tmp_path / "api").iterdir()) == ["cell.gds", "cell.pins", "cell.spice"]

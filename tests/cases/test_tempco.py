@@ -1,5 +1,8 @@
 import math
+import os
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -224,3 +227,79 @@ def test_a_missed_figure_fails_the_row(tmp_path):
     rows, _ = tempco.run(ROOT / "blocks" / "tia" / "tia.spice", ROOT / "signoff" / "tia.limits.toml", bench,
                          ["ac"], tmp_path / "out", corners=["tt_27"])
     assert rows and all(not r.met and r.failures for r in rows)
+
+
+CANNED = Path(__file__).resolve().parent / "tempco" / "dc"
+# prints the canned output of the corner whose folder it is started in, as ngspice -b would print the run
+STAND_IN = """#!/bin/sh
+corner=$(basename "$(dirname "$(pwd)")")
+exec cat "$CANNED/$corner.txt"
+"""
+DC_TABLE = [
+    "| Corner | idd | vout | swing | a1_out |",
+    "|---|---|---|---|---|",
+    "| tt_27 | 0.8477 / 0.8487 | 219.7 | 387.2 | 1321 |",
+]
+SS_85 = "| ss_85 | 1.077 / 1.076 | 255.9 | 357.7 | 1328 |"
+
+
+def run_with_canned_results(tmp_path, canned):
+    """python -m olaprimkit.tempco --table dc over tt_27 and ss_85, with ngspice replaced by the canned output."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text(STAND_IN)
+    (bin_folder / "ngspice").chmod(0o755)
+    env = {**os.environ, "PATH": f"{bin_folder}{os.pathsep}{os.environ['PATH']}", "CANNED": str(canned)}
+    out = tmp_path / "out"
+    done = subprocess.run(
+        [sys.executable, "-m", "olaprimkit.tempco", "--netlist", str(ROOT / "blocks" / "tia" / "tia.spice"),
+         "--limits", str(ROOT / "signoff" / "tia.limits.toml"), "--benches", str(ROOT / "blocks" / "tia" / "benches"),
+         "--decks", "dc", "--corners", "tt_27,ss_85", "--jobs", "2", "--table", "dc", "--out", str(out)],
+        cwd=ROOT, env=env, capture_output=True, text=True)
+    table = (out / "dc_table.md").read_text().splitlines() if (out / "dc_table.md").is_file() else None
+    return done, table
+
+
+def test_dc_table_from_canned_results(tmp_path):
+    done, table = run_with_canned_results(tmp_path, CANNED)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert table == DC_TABLE + [SS_85]
+    assert "| supply_current | at most 1.5 | 1.077 | ss_85 | yes |" in done.stdout.splitlines()
+    assert done.stdout.splitlines()[-1] == "TEMPCO RUN MET"
+
+
+@pytest.mark.parametrize("damage, line", [
+    ("missing", "| ss_85 | failed: ngspice exited with 1 |"),
+    ("garbled", "| ss_85 | failed: unparsed figure: idd = 1.0771O2e+00 |"),
+    ("empty", "| ss_85 | none | none | none | none |"),
+], ids=["missing", "garbled", "empty"])
+def test_damaged_canned_result_fails_the_run(tmp_path, damage, line):
+    canned = tmp_path / "canned"
+    shutil.copytree(CANNED, canned)
+    if damage == "missing":
+        (canned / "ss_85.txt").unlink()
+    elif damage == "garbled":
+        text = (canned / "ss_85.txt").read_text()
+        (canned / "ss_85.txt").write_text(text.replace("idd = 1.077152e+00", "idd = 1.0771O2e+00"))
+    else:
+        (canned / "ss_85.txt").write_text("")
+    done, table = run_with_canned_results(tmp_path, canned)
+    assert done.returncode == 1
+    assert "Traceback" not in done.stderr, done.stderr
+    assert done.stdout.splitlines()[-1] == "TEMPCO RUN MISSED"
+    assert "| supply_current | at most 1.5 | 0.8487 | tt_27 | no |" in done.stdout.splitlines()
+    assert table == DC_TABLE + [line]
+
+
+def test_corner_table_of_one_bench():
+    results = [("tt_27", "dc", {"idd": [0.85, 0.849], "vout": [219.7]}, None),
+               ("tt_27", "ac", {"zt_100k": [19.3]}, None),
+               ("ss_85", "dc", {}, "ngspice exited with 1"),
+               ("ff_m40", "dc", {"idd": [0.9], "swing": [380.0]}, None)]
+    assert tempco.corner_table(results, "dc").splitlines() == [
+        "| Corner | idd | vout | swing |",
+        "|---|---|---|---|",
+        "| tt_27 | 0.85 / 0.849 | 219.7 | none |",
+        "| ss_85 | failed: ngspice exited with 1 |",
+        "| ff_m40 | 0.9 | none | 380 |",
+    ]

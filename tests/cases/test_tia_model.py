@@ -25,14 +25,18 @@ def figures(tmp_path_factory):
     done = subprocess.run(["openvaf", str(VA), "-o", str(osdi)], capture_output=True, text=True)
     assert done.returncode == 0 and osdi.is_file(), done.stdout + done.stderr
 
+    # one extraction for the three benches; --at keeps the tran rows' other capacitances out
+    benches = ("ac", "tran", "noise")
+    runs = folder / "signoff"
+    done = subprocess.run(["signoff", "sim", "signoff/tia.toml", *benches, "--corner", "tt_27", "--at", "c0=10p",
+                           "--out", str(runs)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
     behavioural, extracted = {}, {}
-    for bench in ("ac", "tran", "noise"):
+    for bench in benches:
         deck = model.model_deck(BENCHES / f"{bench}.sp", osdi, folder / bench, CONDITIONS)
         behavioural[bench] = tempco.simulate(deck)
-        done = subprocess.run(["signoff", "sim", "signoff/tia.toml", bench, "--corner", "tt_27"], cwd=ROOT,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-        log = ROOT / "build" / "signoff" / f"tia.sim.{bench}" / "spec" / bench / "tt_27" / "run.log"
+        log = runs / "spec" / bench / "tt_27_c0_10p" / "run.log"
         assert log.is_file(), f"signoff sim left no {log}"
         extracted[bench] = tempco.parse(log.read_text())
     print("model", behavioural)

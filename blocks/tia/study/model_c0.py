@@ -29,7 +29,7 @@ def extracted(run):
         for line, record in enumerate(csv.DictReader(handle), start=2):
             where, row = record["where"], record["row"]
             c0 = "10p" if where == "tt_27" else where.removeprefix("tt_27 c0=")
-            if c0 not in figures or row not in ("settling", "settling_c0_range", "overshoot_c0_range"):
+            if c0 not in figures or row not in ("settling", "settling_c0_range", "overshoot", "overshoot_c0_range"):
                 continue
             try:
                 value = float(record["value"])

@@ -21,6 +21,8 @@ INNER_REGION = 2 * R["licon.11"] + R["licon.1"]
 STRIP_WIDTH = R["via.1a"] + 2 * R["via.4a"]
 STRAP_GAP = R["poly.8"] + R["poly.2"]
 STRAP_HEIGHT = R["licon.1"] + 2 * R["licon.8a"]
+# a met2 bus runs this far past the met1 strips of the end regions
+BUS_OVERHANG = 200
 # the strap side of a dummy gate tied to an end region whose strip runs up or down
 TIE_SIDE = {"down": "bottom", "up": "top"}
 MOS_DEVICES = sorted(d for d in tech.DEVICES if "polarity" in tech.DEVICES[d])
@@ -102,6 +104,33 @@ def draw_row(drawing, dev, w, l, regions, fingers, top_buses, bottom_buses, dumm
     _draw_buses(drawing, row, top_buses, bottom_buses, top_y, bottom_y)
     _draw_strips(drawing, row, mcon_span, stubs)
     return row
+
+
+def row_length(l, gates):
+    """Length of the diffusion of a row of this many gate fingers, dummies included (nm)."""
+    return 2 * END_REGION + gates * l + (gates - 1) * INNER_REGION
+
+
+def gates_within(l, length):
+    """The most gate fingers whose diffusion is no longer than length; 0 when not even one fits."""
+    return max(0, (length - 2 * END_REGION + INNER_REGION) // (l + INNER_REGION))
+
+
+def row_extent(w, l, gates, top_count, bottom_count):
+    """Diffusion box and box of all that draw_row draws, from the row's sizes alone (nm).
+
+    The met2 buses reach furthest on every side: past the end regions' met1 strips along the row, and beyond the
+    gate straps across it.
+    """
+    if top_count < 1 or bottom_count < 1:
+        raise ValueError("a row needs a bus above and below it")
+    length = row_length(l, gates)
+    end_cx = END_REGION - R["licon.11"] - R["licon.1"] // 2
+    overhang = STRIP_WIDTH // 2 + BUS_OVERHANG - end_cx
+    bus_pitch = tech.BUS_GAP + tech.BUS_HEIGHT
+    top = w + STRAP_GAP + STRAP_HEIGHT + top_count * bus_pitch
+    bottom = -(STRAP_GAP + STRAP_HEIGHT + bottom_count * bus_pitch)
+    return (0, 0, length, w), (-overhang, bottom, length + overhang, top)
 
 
 def _place(drawing, dev, w, l, regions, fingers, dummies):
@@ -215,8 +244,8 @@ def _draw_strap(drawing, row, net, side, ys, members, contacts):
 def _draw_buses(drawing, row, top_buses, bottom_buses, top_y, bottom_y):
     """met2 buses above the top straps and below the bottom straps, in the order given."""
     strip_half = STRIP_WIDTH // 2
-    bx1 = min(r.cx for r in row.regions) - strip_half - 200
-    bx2 = max(r.cx for r in row.regions) + strip_half + 200
+    bx1 = min(r.cx for r in row.regions) - strip_half - BUS_OVERHANG
+    bx2 = max(r.cx for r in row.regions) + strip_half + BUS_OVERHANG
     y = top_y[1] + tech.BUS_GAP
     for net in top_buses:
         row.buses[net] = drawing.box("met2", bx1, y, bx2, y + tech.BUS_HEIGHT)

@@ -4,7 +4,7 @@ from .. import params, tech
 from ..cell import Drawing, finish
 from ..devices.mos import MOS_DEVICES, draw_row, spice_device
 from ..params import ParameterError
-from .frame import check_tap_reach, enclose, subckt
+from .frame import check_tap_reach, dummies_text, enclose, subckt
 
 
 def unit_order(ratio):
@@ -34,8 +34,8 @@ def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=(1, 1), dummies=1, fingers=2, gu
            name="mirror", command="olaprim mirror"):
     """Build the mirror cell; sizes in um, fingers per unit (even).
 
-    Every parameter is checked before anything is drawn, and a cell whose row lies beyond the tap reach of its
-    ring is refused; a refusal is a ParameterError naming the parameter.
+    Every parameter is checked before anything is drawn, the tap reach of the ring included; a refusal is a
+    ParameterError naming the parameter.
     """
     dev = params.choice("dev", dev, MOS_DEVICES, "device")
     info = tech.DEVICES[dev]
@@ -47,14 +47,29 @@ def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=(1, 1), dummies=1, fingers=2, gu
     if fingers % 2:
         raise ParameterError("fingers", f"{fingers} fingers a unit is odd; give an even number from 2 to "
                                         f"{tech.FINGERS_MAX}")
-    if sum(ratio) * fingers > tech.FINGERS_MAX:
+    units = sum(ratio)
+    if units * fingers > tech.FINGERS_MAX:
         ratio_text = ":".join(str(term) for term in ratio)
-        raise ParameterError("ratio", f"{ratio_text} with {fingers} fingers a unit is {sum(ratio) * fingers} "
-                                      f"fingers; at most {tech.FINGERS_MAX}")
+        raise ParameterError("ratio", f"{ratio_text} at {fingers} fingers a unit makes a row of {units * fingers} "
+                                      f"fingers; at most {tech.FINGERS_MAX} (the sum of the ratio terms times the "
+                                      "fingers a unit, dummies not counted)")
     guard = params.guard(dev, guard)
     name = params.cell_name(name)
     w_nm, l_nm = round(w * 1000), round(l * 1000)
     drains = port_names(ratio)
+
+    def shorter(gates_max):
+        room = gates_max - 2 * dummies
+        fitting = room // units // 2 * 2
+        if fitting >= 2:
+            return "fingers", f"at most {fitting} fingers a unit fit with {dummies_text(dummies)}"
+        if room // 2 >= len(ratio):
+            return "ratio", (f"the terms may add up to at most {room // 2} at 2 fingers a unit with "
+                             f"{dummies_text(dummies)}")
+        return None
+
+    check_tap_reach(w_nm, l_nm, units * fingers + 2 * dummies, drains, ["S"], shorter)
+
     order = unit_order(list(ratio))
 
     regions = [("S", "down")] * dummies
@@ -81,6 +96,4 @@ def mirror(dev="nfet_01v8", w=2.0, l=1.0, ratio=(1, 1), dummies=1, fingers=2, gu
     ports = drains + ["S", "B"]
     spice = subckt(name, ports, lines, command)
     ordered = sorted(pins, key=lambda p: ports.index(p.name))
-    cell = finish(drawing, spice, ordered)
-    check_tap_reach(cell)
-    return cell
+    return finish(drawing, spice, ordered)

@@ -4,7 +4,7 @@ from .. import params, tech
 from ..cell import Drawing, finish
 from ..devices.mos import MOS_DEVICES, draw_row, dummy_devices, spice_device
 from ..params import ParameterError
-from .frame import check_tap_reach, enclose, subckt
+from .frame import check_tap_reach, dummies_text, enclose, subckt
 
 STYLES = ("common-centroid", "interdigitated")
 FINGERS_MAX = tech.FINGERS_MAX // 2
@@ -75,8 +75,8 @@ def pair(dev="pfet_01v8", style="common-centroid", w=5.0, l=0.5, fingers=8, dumm
          name="pair", command="olaprim pair"):
     """Build the pair cell; sizes in um, fingers per device.
 
-    Every parameter is checked before anything is drawn, and a cell whose row lies beyond the tap reach of its
-    ring is refused; a refusal is a ParameterError naming the parameter.
+    Every parameter is checked before anything is drawn, the tap reach of the ring included; a refusal is a
+    ParameterError naming the parameter.
     """
     dev = params.choice("dev", dev, MOS_DEVICES, "device")
     info = tech.DEVICES[dev]
@@ -95,13 +95,24 @@ def pair(dev="pfet_01v8", style="common-centroid", w=5.0, l=0.5, fingers=8, dumm
     guard = params.guard(dev, guard)
     name = params.cell_name(name)
     w_nm, l_nm = round(w * 1000), round(l * 1000)
+
+    def shorter(gates_max):
+        fitting = (gates_max - 2 * dummies) // 2
+        if style == "common-centroid":
+            fitting = fitting // 2 * 2
+        if fitting < (2 if style == "common-centroid" else INTERDIGITATED_MIN):
+            return None
+        return "fingers", f"at most {fitting} fingers a device fit with {dummies_text(dummies)}"
+
+    top = ["DA", "DB", "GA"]
+    bottom = ["S", "GB"]
+    check_tap_reach(w_nm, l_nm, 2 * fingers + 2 * dummies, top, bottom, shorter)
+
     regions, gates = row_layout(style, fingers)
     left, right = regions[0], regions[-1]
     regions = [left] * dummies + regions + [right] * dummies
     gates = [(left[0], "bottom")] * dummies + gates + [(right[0], "bottom")] * dummies
 
-    top = ["DA", "DB", "GA"]
-    bottom = ["S", "GB"]
     drawing = Drawing(name)
     row = draw_row(drawing, dev, w_nm, l_nm, regions, gates, top, bottom, dummies)
     pins = enclose(drawing, guard, row)
@@ -114,6 +125,4 @@ def pair(dev="pfet_01v8", style="common-centroid", w=5.0, l=0.5, fingers=8, dumm
     ports = ["GA", "GB", "DA", "DB", "S", "B"]
     spice = subckt(name, ports, lines, command)
     ordered = sorted(pins, key=lambda p: ports.index(p.name))
-    cell = finish(drawing, spice, ordered)
-    check_tap_reach(cell)
-    return cell
+    return finish(drawing, spice, ordered)

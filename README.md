@@ -2,6 +2,19 @@
 
 olaprimkit is a kit of SKY130 analog layout primitives (current mirrors, differential pairs, single MOS devices, res_xhigh_po resistor arrays and cap_mim_m3_1 capacitor arrays), drawn with `klayout.db` on the kit's own devices and rules, and a low-noise shunt-feedback transimpedance amplifier (TIA) built from them. Every generator call returns the layout, a SPICE subcircuit and the pin list from one description of the cell, so LVS holds layout and netlist to each other. Only the sky130A models and rule decks under `$PDK_ROOT` are used; the sky130A KLayout PCell library is not needed.
 
+## Getting started
+
+The machine needs the tools of the Tools table on its PATH, signoff included, and `PDK_ROOT` set to a PDK root that holds sky130A. Two commands then build and check a fresh clone:
+
+    make tia
+    make test
+
+`make tia` installs the package and its Python packages into `build/venv` and builds every cell of the TIA, the further sizes of the generators and the TIA itself. Each cell is written as `build/CELL.gds` with its netlist `build/CELL.spice` and its pin list `build/CELL.pins` (for example `build/inpair.gds`). The TIA's layout is `build/tia.gds`, its netlist is the committed `blocks/tia/tia.spice`, and xschem's fresh export of the schematic is `build/tia_xschem.spice`.
+
+`make test` builds the views of `make tia-views` and then runs pytest, the tap-ring check, the own runs of `make tia-tempco`, the whole signoff run and the datasheet check, in that order. The signoff run's output ends with its verdict line (see Tools), followed by each bench's run count and simulation time. pytest prints its 15 slowest tests, every step prints the time it took, and `make test` ends by printing the open items of `signoff/pending`.
+
+On a fresh clone of commit 6bb3ef6, with an empty HOME and restricted to two cores by `taskset -c 0,1`, `make tia` took 33 s and `make test` took 1479 s (the run of 16:52 UTC on 2026-12-24).
+
 ## Tools
 
 | Tool | Version | Used for |
@@ -42,21 +55,22 @@ The examples `olaprim resarray --dev res_xhigh_po --segments 8 --dummies 2` (one
 
 | Command | API | Ports |
 |---|---|---|
-| `olaprim mirror --dev D --w W --l L --ratio 1:N[:M...] --dummies K [--fingers F] [--guard G] -o F.gds` | `olaprimkit.mirror()` | IN, OUT (OUT1..OUTn for more terms), S, B |
-| `olaprim pair --dev D --style common-centroid\|interdigitated [--w W] [--l L] --fingers N [--dummies K] --guard ntap\|ptap -o F.gds` | `olaprimkit.pair()` | GA, GB, DA, DB, S, B |
-| `olaprim resarray --dev res_xhigh_po --segments N --dummies K [--strings S] [--w W] [--l L] -o F.gds` | `olaprimkit.resarray()` | A, B, SUB |
-| `olaprim caparray --dev cap_mim_m3_1 --units N [--w W] [--l L] -o F.gds` | `olaprimkit.caparray()` | TOP, BOT |
-| `olaprim mos --dev D [--w W] [--l L] --fingers N [--dummies K] [--guard ntap\|ptap] -o F.gds` | `olaprimkit.mos()` | D, G, S, B |
+| `olaprim mirror [--dev D] [--w W] [--l L] [--ratio 1:N[:M...]] [--dummies K] [--fingers F] [--guard G] -o F.gds` | `olaprimkit.mirror()` | IN, OUT (OUT1..OUTn for more terms), S, B |
+| `olaprim pair [--dev D] [--style common-centroid\|interdigitated] [--w W] [--l L] [--fingers N] [--dummies K] [--guard ntap\|ptap] -o F.gds` | `olaprimkit.pair()` | GA, GB, DA, DB, S, B |
+| `olaprim resarray [--dev res_xhigh_po] [--segments N] [--dummies K] [--strings S] [--w W] [--l L] -o F.gds` | `olaprimkit.resarray()` | A, B, SUB |
+| `olaprim caparray [--dev cap_mim_m3_1] [--units N] [--w W] [--l L] -o F.gds` | `olaprimkit.caparray()` | TOP, BOT |
+| `olaprim mos [--dev D] [--w W] [--l L] [--fingers N] [--dummies K] [--guard ntap\|ptap] -o F.gds` | `olaprimkit.mos()` | D, G, S, B |
 
 Each command writes `F.gds`, `F.spice` (one `.subckt` named after the GDS top cell, which is the file's stem) and `F.pins` (one pin a line: name, layer, box in um). The API calls take the same parameters, with lengths as numbers in um, a ratio as a tuple such as `(1, 4)` and the cell's name as `name`. They have the command's defaults and return a `Cell` with `layout`, `top`, `spice` and `pins`, and `Cell.write("F.gds")` writes the three files.
 
 | Option | Default | Allowed |
 |---|---|---|
 | `--dev` | nfet_01v8 (mirror), pfet_01v8 (pair) | nfet_01v8, pfet_01v8 |
+| `--style` | common-centroid (pair only) | common-centroid, interdigitated |
 | `--w` | 2 (mirror), 5 (pair) | width of one finger, 0.42 to 100 um on the 5 nm grid |
 | `--l` | 1 (mirror), 0.5 (pair) | 0.15 to 20 um on the 5 nm grid |
 | `--ratio` | 1:1 | two or more terms, each 1 to 64; the first is the diode-connected reference |
-| `--fingers` | 2 a unit (mirror), 8 a device (pair) | mirror: even, 2 to 200 a unit; pair: 1 to 100 a device, even for common-centroid and at least 3 for interdigitated |
+| `--fingers` | 2 a unit (mirror), 8 a device (pair) | mirror: even, 2 to 200 a unit, and at most 200 in the whole row, counted as the sum of the ratio terms times the fingers a unit without the dummies (`--ratio 1:1 --fingers 200`, `--ratio 33:3 --fingers 6` and `--ratio 1:64:1:64 --fingers 8` are refused); pair: 1 to 100 a device, even for common-centroid and at least 3 for interdigitated |
 | `--dummies` | 1 | 0 to 8 dummy fingers at each end of the row |
 | `--guard` | ptap for nfet_01v8, ntap for pfet_01v8 | only the type that suits the device |
 
@@ -97,7 +111,7 @@ A capacitor array places N equal cap_mim_m3_1 units in a grid as near square as 
 | `--w` | 8.615, the square unit of 155 fF | unit width, 2 to 30 um on the 5 nm grid |
 | `--l` | 8.615 | unit length, 2 to 30 um on the 5 nm grid |
 
-Bad input is refused before anything is written. The command prints one line that names the option and its allowed range and exits with status 2, and the API raises `olaprimkit.params.ParameterError`, a `ValueError` whose message starts with the parameter's name. Both refuse an unknown device, a size outside the tables, a ratio such as 1:0, an odd finger count for a common-centroid pair, fewer than 3 fingers a device for an interdigitated pair (its gate straps would have no free column for their connection), a guard ring that does not suit the device, a value that is not a number of the right kind, a cell name that is not a letter followed by letters, digits or _, and a row whose middle lies more than 14 um from the outer edge of its ring (the 15 um latch-up reach of rule LU.2 less a 1 um margin). The command also refuses an empty ratio term (`1:4:`) and an output folder that does not exist.
+Bad input is refused before anything is written. The command prints one line that names the option and its allowed range and exits with status 2, and the API raises `olaprimkit.params.ParameterError`, a `ValueError` whose message starts with the parameter's name. Both refuse an unknown device, a size outside the tables, a ratio such as 1:0, an odd finger count for a common-centroid pair, fewer than 3 fingers a device for an interdigitated pair (its gate straps would have no free column for their connection), a guard ring that does not suit the device, a value that is not a number of the right kind, a cell name that is not a letter followed by letters, digits or _, and a row whose middle lies more than 14 um from the outer edge of its ring (the 15 um latch-up reach of rule LU.2 less a 1 um margin). The command also refuses an empty ratio term (`1:4:`) and an output folder that does not exist. An output that cannot be written (`-o /proc/y.gds`, an existing folder given as `-o`, or an existing folder in the place of `F.spice`) is refused with one line and status 2, and nothing is written, because the three files are written aside and moved into place only when all three are complete. `Cell.write()` into a missing or unwritable folder raises a ValueError naming the path.
 
 ## Checking a cell
 
@@ -155,10 +169,10 @@ A design change that moves a figure by more than 1% or moves a worst corner fail
 
 | Folder | Contents |
 |---|---|
-| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tapring.py` (the tap-ring check), `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `lef.py` (the LEF abstract), `model.py` (the fit of the Verilog-A model), `datasheet.py` (the datasheet and its check), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
-| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `layout.py` (the floorplan and routing of `build/tia.gds`), `benches/`, `datasheet.md` (the datasheet's template), and `study/` (the local loop and headroom and the parasitics, which tests run, and the crossings and the model over C0, run once outside CI) |
+| `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tapring.py` (the tap-ring check), `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `lef.py` (the LEF abstract), `model.py` (the fit of the Verilog-A model), `datasheet.py` (the datasheet and its check), `benchtime.py` (each bench's run count and time in a whole signoff run), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
+| `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `layout.py` (the floorplan and routing of `build/tia.gds`), `benches/`, `datasheet.md` (the datasheet's template), and `study/` (the local loop and headroom and the parasitics, which tests run, and the crossings, the model over C0, the tran window and the operating range, run once outside CI) |
 | `views/` | the LEF abstract, the Verilog-A model and the datasheet with its plots |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
 | `tests/cases/` | tests and the inputs the project writes itself |
-| `docs/review.md` | each finding of the design review with the test or run that covers it |
+| `doc/` | `design_review.rst`, the table of every design review finding with its severity, its fix and the test or run that covers it, and the cases behind the findings |
 | `build/` | every generated file; ignored by git |

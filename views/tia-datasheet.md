@@ -3,7 +3,7 @@
 
 The TIA is the current-to-voltage converter of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", in its form with a local feedback capacitor. The amplifier A1 has Cfb from its output to IN, a source follower drives OUT, and R2 (about 19.35 kOhm) closes the loop from FB to IN. The sensor current is drawn out of IN, so OUT rises from its quiescent voltage by the input current times R2. The block is drawn in SKY130 and is specified with C0 = 10 pF on IN, CL = 2 pF on OUT and VDD = 1.8 V, for a full-scale step of 20 uA drawn out of IN.
 
-The figures are from the signoff run in `build/signoff/tia`, whose inputs are those of commit 5a7d643. Its report was written on 2026-12-24 14:52 UTC by signoff 1.6c, with the verdict PASS.
+The figures are from the signoff run in `build/signoff/tia`, whose inputs are those of commit 6bb3ef6 with uncommitted changes. Its report was written on 2026-12-24 17:31 UTC by signoff 1.6c, with the verdict PASS.
 
 ## Ports
 
@@ -23,12 +23,13 @@ The rows are simulated on the netlist extracted from the layout, at the thirteen
 |---|---|---|---|---|---|---|
 | transimpedance | Transimpedance at 100 kHz | at least 15, at most 25 | 19.329 | kOhm | ff_85 | met |
 | bandwidth | -3 dB bandwidth | at least 5 | 7.4451 | MHz | ff_m40_rchigh | met |
-| settling | Settling to 0.1% after a 20 uA step, each edge | at most 300 | 150.69 | ns | ff_m40_rchigh | met |
+| settling | Settling to 0.1% after a 20 uA step, each edge | at most 300 | 150.76 | ns | ff_m40_rchigh | met |
 | noise | Input-referred current noise at 1 MHz | at most 2.5 | 1.7525 | pA/rtHz | ff_85_rclow | met |
 | supply_current | Supply current | at most 1.5 | 1.1972 | mA | ff_85_rclow | met |
 | phase_margin | Loop-gain phase margin, probe in the R2 loop | at least 50 | 69.104 | deg | ss_85_rclow | met |
-| settling_c0_range | Settling to 0.1% after a 20 uA step, each edge, C0 = 2, 5 and 20 pF | at most 300 | 190.77 | ns | sf_m40_rchigh c0=2p | met |
-| overshoot_c0_range | Step overshoot, C0 = 2, 5, 10 and 20 pF | at most 15 | 11.177 | % | ss_85_rclow c0=20p | met |
+| settling_c0_range | Settling to 0.1% after a 20 uA step, each edge, C0 = 2, 5 and 20 pF | at most 300 | 190.85 | ns | ff_m40_rchigh c0=2p | met |
+| overshoot | Step overshoot at the corner's own C0 of 10 pF | at most 15 | 0.00054281 | % | ff_m40 | met |
+| overshoot_c0_range | Step overshoot, C0 = 2, 5 and 20 pF | at most 15 | 11.177 | % | ss_85_rclow c0=20p | met |
 | gain_drop | 1 kHz loop gain at zero input less that at 0.5 V over the transimpedance | at most 6 | 3.8136 | dB | ss_85_rclow | met |
 | startup | Time from the end of a 1 us or 1 ms VDD ramp to 90% of the live supply current | at most 10 | 7.5265 | us | ss_m40_rchigh | met |
 
@@ -45,6 +46,17 @@ The stretch rows are measured and printed but do not gate the block.
 | offset_sigma | Output offset sigma, 30-run Monte Carlo | no limit | 7.7361 | mV | tt_27, sigma of 30 samples | measured (stretch) |
 | gain_drop_supply | 1 kHz loop gain at zero input less that at 0.5 V over the transimpedance, VDD = 1.62 and 1.98 V | at most 6 | 21.835 | dB | ss_85_rclow vdd=1.62 | missed (stretch) |
 | supply_current_high | Supply current, VDD = 1.98 V | at most 1.5 | 1.2695 | mA | ff_85_rclow vdd=1.98 | met (stretch) |
+
+## Operating range
+
+The ranges below are not figures of the signoff run named above. They come from a run of `blocks/tia/study/operating_range.py` on the extracted netlist with the kit's libs.tech/ngspice models, which started on 2026-12-24 at 17:19 UTC on commit 6bb3ef6 and is recorded in `blocks/tia/study/operating_range.md`.
+
+| Quantity | Range | Condition | Corners tried |
+|---|---|---|---|
+| C0 | 1 to 20 pF | settling to 0.1% within 300 ns and overshoot within 15% after a 20 uA step, each edge | tt_27, ff_m40_rchigh, sf_m40_rchigh and ss_85_rclow at 1, 2, 5, 10 and 20 pF, and all fourteen corners at 1 and 20 pF |
+| current drawn out of IN | 0 to 31.8 uA | OUT within 1% of the line through V_Q at the small-signal transimpedance | all fourteen, least at ss_m40_rchigh (41.2 uA at tt_27) |
+
+Above 20 pF the overshoot passes 15% first, near 24 pF at ss_85_rclow. The linear input range ends where OUT reaches 0.96 to 1.06 V, so it is least where R2 is highest.
 
 ## Layout
 

@@ -133,14 +133,14 @@ The opened string doubles R2, and 38.69 kOhm is close to twice the product's 19.
 | Bench | Figures | Conditions |
 |---|---|---|
 | `ac` | `zt_100k` (kOhm), `bw_3db` (MHz) | small-signal current into IN |
-| `tran` | `settle_0p1` (ns) and `overshoot` (%) of each edge | istep pulse, 2 us windows; a window length is printed when the output never settles |
+| `tran` | `settle_0p1` (ns) and `overshoot` (%) of each edge | istep pulse, 0.5 us windows (`study/tran_window.md`); a window length is printed when the output never settles |
 | `noise` | `in_1meg` (pA/rtHz), with `in_amplifier` and `in_r2` | `.noise` referred to the input source; 4kT/R2 at the corner's temperature added, with R2 the 100 kHz transimpedance of the same run |
 | `loop` | `pm` (deg), `f_cross` (MHz), `dc_gain` (dB), `gain_drop` (dB) | Tian probe between OUT and FB, double injection; `gain_drop` is the 1 kHz loop gain at zero input less that with 0.5 V over the 100 kHz transimpedance drawn out of IN |
 | `dc` | `idd` at zero and full-scale input (mA), `vout` (mV, once), `swing` (mV), `a1_out` (mV) | operating points at 0 and istep |
 | `psrr` | `psrr_1meg` (dB) | the inverse of the supply-to-output gain at 1 MHz |
 | `startup` | `t_start` (us) for a 1 us and a 1 ms ramp, `idd_live` (mA) | VDD ramped from 0 V with every node at 0 V; time from the end of the ramp until the supply current last crosses 90% of the operating point's, floored at zero, or the 20 us window when it never does |
 
-Every bench uses `{vdd}`, `{c0}`, `{cl}` and `{istep}` from the corner, and none reads a device by name, so each runs on the extracted netlist as on the schematic. The project's rows of `signoff/tia.toml` run the tran bench at C0 = 2, 5, 10 and 20 pF, where a weak local loop rings first, and hold `gain_drop` to 6 dB, which separates a saturated output stage from one in triode where a floor on the loop gain does not. The startup bench takes no nodeset and a coarse time step of at most 0.2 us. `tests/cases/test_bench_figures.py` holds `gain_drop`, `t_start` and `overshoot` against stand-in cells solved by hand.
+Every bench uses `{vdd}`, `{c0}`, `{cl}` and `{istep}` from the corner, and none reads a device by name, so each runs on the extracted netlist as on the schematic. The project's rows of `signoff/tia.toml` hold the tran bench's overshoot at the corner's own C0 of 10 pF and run the bench at C0 = 2, 5 and 20 pF too, where a weak local loop rings first, and hold `gain_drop` to 6 dB, which separates a saturated output stage from one in triode where a floor on the loop gain does not. The startup bench takes no nodeset and a coarse time step of at most 0.2 us. `tests/cases/test_bench_figures.py` holds `gain_drop`, `t_start` and `overshoot` against stand-in cells solved by hand.
 
 ## Local loop and headroom
 
@@ -181,6 +181,21 @@ The figures below are from `make tia-tempco` on the extracted netlist of commit 
 | ff_85_rclow | 1.293 / 1.292 | 255.7 | 304.0 | 1217 |
 
 The highest point is ss_m40_rchigh, where R2 is highest: a 494 mV swing puts A1's output at 1.46 V. V_Q follows the reference from 180 mV cold to 256 mV hot, and the swing falls as it rises, so A1's output at full scale stays between 1.22 and 1.46 V.
+
+## Operating range
+
+`study/operating_range.py` runs once, outside CI, on the extracted netlist with the models of the own run and with decks of its own, and `study/operating_range.md` records the run. The run recorded there started on 2026-12-24 at 17:19 UTC on commit 6bb3ef6 and took 6.8 min with four jobs. Its netlist was extracted from the layout of that commit (sha256 f59023c905ba, the netlist of the crossings run), and of the files that the study reads only `signoff/tia.toml` differed from the commit, in rows and not in corners.
+
+| Quantity | Range | Condition | Corners tried |
+|---|---|---|---|
+| C0 | 1 to 20 pF | settling to 0.1% within 300 ns and overshoot within 15% after a 20 uA step, each edge | tt_27, ff_m40_rchigh, sf_m40_rchigh and ss_85_rclow at 1, 2, 5, 10 and 20 pF, and all fourteen corners at 1 and 20 pF |
+| current drawn out of IN | 0 to 31.8 uA | OUT within 1% of the line through V_Q at the small-signal transimpedance | all fourteen, least at ss_m40_rchigh |
+
+Within the C0 range the longest settling is 217.0 ns (ss_m40_rchigh at 1 pF) and the greatest overshoot is 11.37% (ss_85_rclow at 20 pF). Above it the overshoot passes 15% first, near 24 pF at ss_85_rclow, which reads 16.04% at 25 pF. The settling passes 300 ns near 29 pF at ff_m40_rchigh and sf_m40_rchigh. At tt_27, 30 pF gives 15.43% overshoot, and at 47 pF the two edges settle in 370.9 and 376.5 ns. The range ends at twice the design's C0, where the paper's allowed range ends too. C0 below 1 pF was not tried.
+
+The 1% point falls where OUT reaches 0.96 to 1.06 V at every corner, so the linear input range is what is left of OUT's swing above V_Q over R2. It is least at ss_m40_rchigh, where R2 is 24.7 kOhm, and 41.2 uA at tt_27, against the full-scale 20 uA. A current pushed into IN drives OUT towards VSS and stays within 1% of the line until OUT is within about 15 mV of VSS (7.0 uA at sf_m40_rchigh).
+
+The study also runs the two VDD rows of the specification at every corner. At 1.98 V, `gain_drop` is at most 1.45 dB (ss_85_rclow) and the supply current at most 1.370 mA (ff_85_rclow), against 1.5 mA. At 1.62 V, `gain_drop` exceeds 6 dB at 8 of the 14 corners, most at ss_85 (19.62 dB) and ss_85_rclow (17.98 dB), and least at ss_m40 (6.83 dB). The cause is headroom at the top of A1. The row's full scale of 0.5 V over the transimpedance puts Y at 1.39 to 1.47 V at 1.62 V (1.40 to 1.51 V at 1.8 V), which leaves the second-stage load at the edge of saturation or in triode. Its Vds less Vdsat at full scale is -16 to 53 mV at the corners that miss and 63 mV or more at those that meet. The hot corners miss most, because Y sits higher there, following V_Q, and the load carries more current, since the bias rises with absolute temperature. Signoff's whole run of commit 6bb3ef6, with its combined library, printed 21.83 dB at ss_85_rclow and 9 of 28 values over 6 dB, among them ff_27 at 1.62 V (7.59 dB), which reads 5.53 dB in this run. Its supply current at 1.98 V was 1.2695 mA at ff_85_rclow, 0.10 mA below this run's for the reason given under Own runs.
 
 ## Views
 
@@ -238,4 +253,4 @@ The model is linear. It has no output swing, slew or start-up, no dependence on 
 
 ### Datasheet
 
-`python -m olaprimkit.datasheet write` (`make datasheet`) fills `blocks/tia/datasheet.md` from a whole signoff run: every row of `signoff/tia.toml` with its condition, limit, worst figure and corner as signoff's `spec/table.md` prints them, the stretch rows apart, the area of the layout and the run's commit and date. It refuses a run whose inputs (benches, netlists, GDS) differ from the working tree, so the commit named is the run's. The plots rerun signoff's own decks of the run (`spec/ac` and `spec/tran`) with a `wrdata` added, at tt_27 and at the worst corners of the transimpedance, bandwidth and settling rows, and the layout picture is drawn by KLayout with the kit's layer colours. `python -m olaprimkit.datasheet compare` (`make datasheet-check`) holds each worst figure of the committed datasheet within 1% of a fresh run's, and its corner to the fresh one, or to a corner whose figure is within 0.1% of the fresh worst; it exits 1 on a difference and 2 on a missing or garbled input. `tests/cases/test_datasheet.py` runs both on a stand-in run whose plots are checked against hand values.
+`python -m olaprimkit.datasheet write` (`make datasheet`) fills `blocks/tia/datasheet.md` from a whole signoff run: every row of `signoff/tia.toml` with its condition, limit, worst figure and corner as signoff's `spec/table.md` prints them, the stretch rows apart, the area of the layout and the run's commit and date. It refuses a run whose inputs (benches, netlists, GDS) differ from the working tree, so the commit named is the run's. The plots rerun signoff's own decks of the run (`spec/ac` and `spec/tran`) with a `wrdata` added, at tt_27 and at the worst corners of the transimpedance, bandwidth and settling rows, and the layout picture is drawn by KLayout with the kit's layer colours. `python -m olaprimkit.datasheet compare` (`make datasheet-check`) holds each worst figure of the committed datasheet within 1% of a fresh run's, and its corner to the fresh one, or to a corner whose figure is within 0.1% of the fresh worst; it exits 1 on a difference and 2 on a missing or garbled input. `tests/cases/test_datasheet.py` runs both on a stand-in run whose plots are checked against hand values. The template's Operating range section is copied as it stands, with the run of `study/operating_range.py` that it names, and the compare reads only the row tables.

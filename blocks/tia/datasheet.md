@@ -26,6 +26,17 @@ The stretch rows are measured and printed but do not gate the block.
 
 {stretch}
 
+## Operating range
+
+The ranges below are not figures of the signoff run named above. They come from a run of `blocks/tia/study/operating_range.py` on the extracted netlist with the kit's libs.tech/ngspice models, which started on 2026-12-24 at 17:19 UTC on commit 6bb3ef6 and is recorded in `blocks/tia/study/operating_range.md`.
+
+| Quantity | Range | Condition | Corners tried |
+|---|---|---|---|
+| C0 | 1 to 20 pF | settling to 0.1% within 300 ns and overshoot within 15% after a 20 uA step, each edge | tt_27, ff_m40_rchigh, sf_m40_rchigh and ss_85_rclow at 1, 2, 5, 10 and 20 pF, and all fourteen corners at 1 and 20 pF |
+| current drawn out of IN | 0 to 31.8 uA | OUT within 1% of the line through V_Q at the small-signal transimpedance | all fourteen, least at ss_m40_rchigh (41.2 uA at tt_27) |
+
+Above 20 pF the overshoot passes 15% first, near 24 pF at ss_85_rclow. The linear input range ends where OUT reaches 0.96 to 1.06 V, so it is least where R2 is highest.
+
 ## Layout
 
 {area}
