@@ -3,7 +3,7 @@
 
 The TIA is the current-to-voltage converter of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", in its form with a local feedback capacitor. The amplifier A1 has Cfb from its output to IN, a source follower drives OUT, and R2 (about 19.35 kOhm) closes the loop from FB to IN. The sensor current is drawn out of IN, so OUT rises from its quiescent voltage by the input current times R2. The block is drawn in SKY130 and is specified with C0 = 10 pF on IN, CL = 2 pF on OUT and VDD = 1.8 V, for a full-scale step of 20 uA drawn out of IN.
 
-The figures are from the signoff run in `build/signoff/tia`, whose inputs are those of commit 6bb3ef6 with uncommitted changes. Its report was written on 2026-12-24 17:31 UTC by signoff 1.6c, with the verdict PASS.
+The figures are from the signoff run in `build/signoff/tia`, whose inputs are those of commit 67f17a5. Its report was written on 2026-12-24 17:38 UTC by signoff 1.6c, with the verdict PASS.
 
 ## Ports
 

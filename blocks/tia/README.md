@@ -119,7 +119,7 @@ Each fault is a patch under `tests/cases/faults/`, entered as a `[[fault]]` of `
 | Entry | What the patch does | Must fail | Caught with |
 |---|---|---|---|
 | `cfb_one_unit_pm` | Cfb cut from six units to one | `spec:phase_margin` | 2.76 deg at ss_85_rclow, 8.47 deg at best |
-| `cfb_one_unit_settling` | the same patch | `spec:settling` | 2000 ns (the window, never settled) at ss_85_rclow, 1292 ns at best |
+| `cfb_one_unit_settling` | the same patch | `spec:settling` | 2000 ns (the 2 us window, never settled) at ss_85_rclow, 1292 ns at best; with the 0.5 us window, 500 ns at all 14 corners in the whole run of commit 67f17a5 |
 | `r2_segment_open` | the link between R6 and R7 cut, so one of the two strings is open | `spec:transimpedance` | 38.69 kOhm at ss_27, 38.65 kOhm at best |
 | `pair_gates_swapped` | the gates of `inpair` swapped in the layout only | `lvs` | DA and X1 wired differently |
 | `guard_spacing_cut` | `nfollow` placed with its ring's tap 0.2 um from that of `nstage2` | `drc` | difftap.3 (0.27 um) in the KLayout deck and diff/tap.3 in Magic |
