@@ -139,11 +139,11 @@ Findings
    * - U16. Four mutants of ``src/olaprimkit`` survived the whole pytest suite. They were a caparray via3 cross arm 130 nm short, licon.11 read as 56 (which makes the gate pitch at l = 0.5 um alternate between 780 and 785 nm), the caparray met4 cross narrowed from 1.2 to 0.8 um, and ``python -m olaprimkit.tempco --table dc`` raising a TypeError.
      - high
      - A short test for each.
-     - ``tests/cases/test_caparray.py``, ``test_mos.py`` and ``test_tempco.py``.
+     - ``tests/cases/test_caparray.py::test_unit_via3_cross_is_symmetric`` and ``test_unit_cross_width_and_via3_count`` (111 via3 cuts in the default unit), ``tests/cases/test_mos.py::test_gate_pitch_is_set_by_the_licon_rules`` and ``tests/cases/test_tempco.py::test_dc_table_from_canned_results`` with ``test_damaged_canned_result_fails_the_run``. Each failed on a copy of the package with its mutant applied. For the tempco case the draw's own line is not recorded here, so three mutants that raise a TypeError on the ``--table`` path were applied in its place.
    * - U17. The TIA took 28 minutes of CI with ``taskset -c 0,1``, against a budget of about 12 minutes a block on 2 cores.
      - low
      - Repeated runs are cut. The row ``overshoot`` of ``signoff/tia.toml`` reads the overshoot at the corner's own C0 of 10 pF from the corner's tran run, so ``overshoot_c0_range`` no longer repeats that run at 10 pF. Each level of the tran bench's input pulse is held for 0.5 us instead of 2 us, after a long run showed that OUT no longer moves at the end of the shorter window (see `Tran window`_). ``tests/cases/test_tia_model.py`` makes one ``signoff sim`` call, and so one extraction, for its three benches instead of three. ``make test`` prints the time of each step, pytest's slowest tests and each bench's run count and time.
-     - The steps of ``make test`` on a fresh clone of commit 6bb3ef6 with ``taskset -c 0,1`` took 1479 s, and the signoff run's tran bench 1155 s of its 1481 s of simulation.
+     - CI runs on fresh clones with an empty HOME, each step timed. With ``taskset -c 0,1``, commit 6bb3ef6 took 1479 s (pytest 235 s, ``make tia-tempco`` 196 s, signoff 1008 s) and commit 67f17a5 took 749 s (pytest 170 s, ``make tia-tempco`` 107 s, signoff 434 s). The signoff run's tran bench went from 70 runs and 1155 s of simulation to 56 runs and 252 s, and the settling fault's 14 tran runs from 413 s to 126 s. On 8 cores commit 6bb3ef6 took 610 s and commit 8ab70d5 452 s.
 
 The sections below give the cases of the second review of the plan where they held for the plan. Each was checked by the shortest simulation that shows it, on the kit's models in ngspice 45.
 

@@ -269,7 +269,7 @@ def build_parser():
     caparray.add_argument("--units", default=_default(generator, "units"))
     caparray.add_argument("--w", default=_default(generator, "w"),
                           help="unit width, um (default: the square unit of 155 fF)")
-    caparray.add_argument("--l", default=_default(generator, "l"), help="unit length, um")
+    caparray.add_argument("--l", default=_default(generator, "l"), help="unit length, um (default: the square unit)")
     caparray.add_argument("-o", "--output", required=True)
 
     generator = mos_module.mos
@@ -297,6 +297,12 @@ def build_parser():
     size.add_argument("--r1", default=None, help="source resistance, for the figures without Cfb")
     delta = inspect.signature(sizing.size_tia).parameters["delta"].default
     size.add_argument("--delta", default=f"{delta * 100:g}%", help="settling band, fraction or percentage")
+
+    # each generator option's help ends with its default
+    for command in (mirror, pair, resarray, caparray, mos):
+        for action in command._actions:
+            if action.option_strings and not action.required and action.default not in (None, argparse.SUPPRESS):
+                action.help = f"{action.help}, default %(default)s" if action.help else "default %(default)s"
     return parser
 
 

@@ -13,7 +13,7 @@ The machine needs the tools of the Tools table on its PATH, signoff included, an
 
 `make test` builds the views of `make tia-views` and then runs pytest, the tap-ring check, the own runs of `make tia-tempco`, the whole signoff run and the datasheet check, in that order. The signoff run's output ends with its verdict line (see Tools), followed by each bench's run count and simulation time. pytest prints its 15 slowest tests, every step prints the time it took, and `make test` ends by printing the open items of `signoff/pending`.
 
-On a fresh clone of commit 6bb3ef6, with an empty HOME and restricted to two cores by `taskset -c 0,1`, `make tia` took 33 s and `make test` took 1479 s (the run of 16:52 UTC on 2026-12-24).
+On a fresh clone of commit 8ab70d5 with an empty HOME, `make tia` took 25 s and `make test`, which builds first, took 452 s on 8 cores (the CI run of 17:52 UTC on 2026-12-24). Restricted to two cores by `taskset -c 0,1`, a fresh clone of commit 67f17a5, which differs from it only in the datasheet's run line and one table row of `blocks/tia/README.md`, took 33 s and 749 s (the CI run of 17:33 UTC).
 
 ## Tools
 
@@ -61,7 +61,7 @@ The examples `olaprim resarray --dev res_xhigh_po --segments 8 --dummies 2` (one
 | `olaprim caparray [--dev cap_mim_m3_1] [--units N] [--w W] [--l L] -o F.gds` | `olaprimkit.caparray()` | TOP, BOT |
 | `olaprim mos [--dev D] [--w W] [--l L] [--fingers N] [--dummies K] [--guard ntap\|ptap] -o F.gds` | `olaprimkit.mos()` | D, G, S, B |
 
-Each command writes `F.gds`, `F.spice` (one `.subckt` named after the GDS top cell, which is the file's stem) and `F.pins` (one pin a line: name, layer, box in um). The API calls take the same parameters, with lengths as numbers in um, a ratio as a tuple such as `(1, 4)` and the cell's name as `name`. They have the command's defaults and return a `Cell` with `layout`, `top`, `spice` and `pins`, and `Cell.write("F.gds")` writes the three files.
+Each command writes `F.gds`, `F.spice` (one `.subckt` named after the GDS top cell, which is the file's stem) and `F.pins` (one pin a line: name, layer, box in um). The API calls take the same parameters, with lengths as numbers in um, a ratio as a tuple such as `(1, 4)` and the cell's name as `name`. They have the command's defaults and return a `Cell` with `layout`, `top`, `spice` and `pins`, and `Cell.write("F.gds")` writes the three files. `olaprim COMMAND -h` lists the options with their defaults.
 
 | Option | Default | Allowed |
 |---|---|---|
