@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Every finding of the design reviews of the TIA and of the package is a row of the table below, with its severity, its fix and the test or run that covers it. Rows R1 to R10, S1 to S4 and P1 to P5 are the findings of the design review of the architecture. Rows U1 to U11 come from a later review that used the package as a new user would and ran a mutation draw over ``src/olaprimkit/`` with the test suite as the judge, and rows U12 to U17 from the review of issue 18. A finding whose part is not built yet keeps its row in ``signoff/pending`` until that issue lands.
+Every finding of the design reviews of the TIA and of the package is a row of the table below, with its severity, its fix and the test or run that covers it. Rows R1 to R10, S1 to S4 and P1 to P5 are the findings of the design review of the architecture. Rows U1 to U11 come from a later review that used the package as a new user would and ran a mutation draw over ``src/olaprimkit/`` with the test suite as the judge, rows U12 to U17 from the review of issue 18, and rows N1 to N5 and F1 from the third round of the design review, for the CSA. A finding whose part is not built yet keeps its row in ``signoff/pending`` until that issue lands.
 
 Severity is judged from what the finding could let through. A wrong sign-off or a missed fault is high, and a wrong refusal, a crash on bad input or a gap in the documents is medium or low.
 
@@ -144,6 +144,18 @@ Findings
      - low
      - Repeated runs are cut. The row ``overshoot`` of ``signoff/tia.toml`` reads the overshoot at the corner's own C0 of 10 pF from the corner's tran run, so ``overshoot_c0_range`` no longer repeats that run at 10 pF. Each level of the tran bench's input pulse is held for 0.5 us instead of 2 us, after a long run showed that OUT no longer moves at the end of the shorter window (see `Tran window`_). ``tests/cases/test_tia_model.py`` makes one ``signoff sim`` call, and so one extraction, for its three benches instead of three. ``make test`` prints the time of each step, pytest's slowest tests and each bench's run count and time.
      - CI runs on fresh clones with an empty HOME, each step timed. With ``taskset -c 0,1``, commit 6bb3ef6 took 1479 s (pytest 235 s, ``make tia-tempco`` 196 s, signoff 1008 s) and commit 67f17a5 took 749 s (pytest 170 s, ``make tia-tempco`` 107 s, signoff 434 s). The signoff run's tran bench went from 70 runs and 1155 s of simulation to 56 runs and 252 s, and the settling fault's 14 tran runs from 413 s to 126 s. On 8 cores commit 6bb3ef6 took 610 s and commit 8ab70d5 452 s.
+   * - N1. The CSA's preamplifier output had no room for 150 fC when Rf returned from PRE.
+     - medium
+     - Cf, the feedback device and the pole-zero network return from PF, a follower Vgs below PRE, so PRE rests at 1.38 V at tt_27 and 1.44 V at ff_85 while IN moves from 0.81 to 0.94 V. See the DC budget of ``blocks/csa/README.md``.
+     - The dc bench prints ``pre_rest`` and ``in_rest``, the pulse and rate benches ``pre_min``; PRE kept 1.06 V at 150 fC and 1.2 V under 50 fC trains at 100 and 200 kHz in the libs.tech runs of issue 19. The dc bench found no operating point at ss_m40, which is listed in ``signoff/pending``.
+   * - N2, N4. Rf's body capacitance defeated a pole-zero network of fewer segments, and the differentiator's resistor was missing from the ENC budget.
+     - high
+     - The feedback is an nfet_01v8 0.42/20 um and the pole-zero network twenty equal devices at the same gate and source with twenty units of Cf, so the cancellation is a ratio of like devices in every region of the device. The ENC budget of ``blocks/csa/README.md`` lists RS with the differentiator.
+     - The pulse bench's undershoot was at most 0.12% where the schematic converged in the signoff run of issue 19, and the planted fault ``pz_removed`` removes the twenty devices; it stands in ``signoff/pending`` because the undershoot item also fails without it (no operating point at 4 corners). ``make csa-tempco`` runs ENC with every res_xhigh_po noisy: 357 e- at tt_27, 388 e- at ss_85, listed as ``open:miss:csa_enc_plain``.
+   * - N5, F1. Three blocks would not fit the CI budget on 2 cores, and a resistive Rf made a 151 us transient take 170 to 200 s.
+     - medium
+     - The CSA's charges share one 72 us window a corner, the time step is held to 10 ns with the sources' corners as breakpoints, the rate run's first pulse is its reference, and the feedback is one MOS device. Each bench was timed at tt_27 before it ran over the corners (the table in ``blocks/csa/README.md``).
+     - Not met. The whole ``signoff run signoff/csa.toml`` of issue 19 took 56 core-minutes, about 4.7 times the 12 minutes on 2 cores a block may take, much of it in the transient operating points of the corners that do not converge.
 
 The sections below give the cases of the second review of the plan where they held for the plan. Each was checked by the shortest simulation that shows it, on the kit's models in ngspice 45.
 

@@ -175,10 +175,16 @@ def prepare(deck, corner, netlist, models, folder, root=None):
     return path
 
 
+# a homotopy step that gives up before the next one is tried; the deck judges the operating point it ends with
+STEPPING = re.compile(r"^Warning: (Dynamic gmin|spice3 gmin|source) stepping failed$")
+
+
 def parse(output):
     """Figures printed as 'name = number'; an error line fails the run."""
     figures = {}
     for line in output.splitlines():
+        if STEPPING.match(line.strip()):
+            continue
         if re.search(r"\berror\b|can't|not available|failed", line, re.I):
             raise RunError(line.strip())
         match = FIGURE.match(line.strip())

@@ -212,6 +212,13 @@ def test_error_lines_and_non_finite_figures_fail():
     assert tempco.parse("zt_100k = 1.93e+01\nzt_100k = 2\n") == {"zt_100k": [19.3, 2.0]}
 
 
+def test_a_failed_stepping_strategy_is_not_a_failed_run():
+    text = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nenc = 320\n"
+    assert tempco.parse(text) == {"enc": [320.0]}
+    with pytest.raises(RunError):
+        tempco.parse("Warning: Dynamic gmin stepping failed\nDC solution failed -\nenc = 320\n")
+
+
 def test_missing_bench_or_netlist_fails(tmp_path):
     netlist = ROOT / "blocks" / "tia" / "tia.spice"
     with pytest.raises(RunError):

@@ -11,7 +11,9 @@ The machine needs the tools of the Tools table on its PATH, signoff included, an
 
 `make tia` installs the package and its Python packages into `build/venv` and builds every cell of the TIA, the further sizes of the generators and the TIA itself. Each cell is written as `build/CELL.gds` with its netlist `build/CELL.spice` and its pin list `build/CELL.pins` (for example `build/inpair.gds`). The TIA's layout is `build/tia.gds`, its netlist is the committed `blocks/tia/tia.spice`, and xschem's fresh export of the schematic is `build/tia_xschem.spice`.
 
-`make test` builds the views of `make tia-views` and then runs pytest, the tap-ring check, the own runs of `make tia-tempco`, the whole signoff run and the datasheet check, in that order. The signoff run's output ends with its verdict line (see Tools), followed by each bench's run count and simulation time. pytest prints its 15 slowest tests, every step prints the time it took, and `make test` ends by printing the open items of `signoff/pending`.
+`make csa` builds the cells of the charge-sensitive amplifier and xschem's export of its schematic (`build/csa_xschem.spice`); the block is held on its schematic until its layout is drawn (see `blocks/csa/README.md`).
+
+`make test` builds the views of `make tia-views` and the CSA, and then runs pytest, the tap-ring check, the own runs of `make tia-tempco` and `make csa-tempco`, the whole signoff runs of `signoff/tia.toml` and `signoff/csa.toml` and the datasheet check, in that order. The CSA's run ends in SIGNOFF OPEN while its rows stand in `signoff/pending`. The signoff run's output ends with its verdict line (see Tools), followed by each bench's run count and simulation time. pytest prints its 15 slowest tests, every step prints the time it took, and `make test` ends by printing the open items of `signoff/pending`.
 
 On a fresh clone of commit 8ab70d5 with an empty HOME, `make tia` took 25 s and `make test`, which builds first, took 452 s on 8 cores (the CI run of 17:52 UTC on 2026-12-24). Restricted to two cores by `taskset -c 0,1`, a fresh clone of commit 67f17a5, which differs from it only in the datasheet's run line and one table row of `blocks/tia/README.md`, took 33 s and 749 s (the CI run of 17:33 UTC).
 
@@ -171,8 +173,9 @@ A design change that moves a figure by more than 1% or moves a worst corner fail
 |---|---|
 | `src/olaprimkit/` | `cli.py`, `tech.py` (layers and rule values), `cell.py`, `params.py` (the generators' parameter checks), `units.py`, `sizing.py`, `check.py`, `tapring.py` (the tap-ring check), `tempco.py` (the own libs.tech/ngspice runs), `pex.py` (the figures of `make tia-pex`), `lef.py` (the LEF abstract), `model.py` (the fit of the Verilog-A model), `datasheet.py` (the datasheet and its check), `benchtime.py` (each bench's run count and time in a whole signoff run), `devices/` (MOS rows, taps and rings, vias), `primitives/` (one file a primitive) |
 | `blocks/tia/` | the TIA's xschem schematic and symbol, the netlist exported from them, `layout.py` (the floorplan and routing of `build/tia.gds`), `benches/`, `datasheet.md` (the datasheet's template), and `study/` (the local loop and headroom and the parasitics, which tests run, and the crossings, the model over C0, the tran window and the operating range, run once outside CI) |
+| `blocks/csa/` | the charge-sensitive amplifier's xschem schematic (typed out by `draw_schematic.py`) and symbol, the netlist exported from them, and `benches/` with the operating-point loop and the nodeset that every bench includes |
 | `views/` | the LEF abstract, the Verilog-A model and the datasheet with its plots |
-| `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
+| `signoff/` | `tia.toml` and `csa.toml`, the locked `tia.limits.toml`, `csa.limits.toml` and `tia_cg.limits.toml`, and `pending`, the list of what is not met or not built |
 | `tests/cases/` | tests and the inputs the project writes itself |
 | `doc/` | `design_review.rst`, the table of every design review finding with its severity, its fix and the test or run that covers it, and the cases behind the findings |
 | `build/` | every generated file; ignored by git |
