@@ -49,9 +49,9 @@ build/tia.gds: blocks/tia/layout.py $(TIA_CELLS)
 	$(BIN)/python blocks/tia/layout.py build $@
 
 # the schematic's netlist, exported by xschem; signoff holds the committed copy to it
-build/tia_xschem.spice: blocks/tia/tia.sch blocks/tia/tia.sym blocks/tia/xschemrc blocks/tia/export.sh
+build/tia_xschem.spice: blocks/tia/tia.sch blocks/tia/tia.sym blocks/tia/xschemrc blocks/export.sh
 	mkdir -p $(HOME)/.xschem
-	sh blocks/tia/export.sh $@
+	sh blocks/export.sh tia "VDD VSS IN OUT FB" $@
 
 tia-schematic: build/tia_xschem.spice
 	cp build/tia_xschem.spice blocks/tia/tia.spice
@@ -187,9 +187,9 @@ build/caparray_example.gds: $(CELL_SOURCES)
 
 csa: $(CSA_CELLS) build/csa_xschem.spice
 
-build/csa_xschem.spice: blocks/csa/csa.sch blocks/csa/csa.sym blocks/csa/xschemrc blocks/csa/export.sh
+build/csa_xschem.spice: blocks/csa/csa.sch blocks/csa/csa.sym blocks/csa/xschemrc blocks/export.sh
 	mkdir -p $(HOME)/.xschem
-	sh blocks/csa/export.sh $@
+	sh blocks/export.sh csa "VDD VSS IN PRE OUT" $@
 
 csa-schematic: build/csa_xschem.spice
 	cp build/csa_xschem.spice blocks/csa/csa.spice

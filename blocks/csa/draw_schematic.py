@@ -1,49 +1,8 @@
 import sys
+from pathlib import Path
 
-inst, wires, texts = [], [], []
-nlab = [0]
-
-
-def lab(x, y, net, left=False):
-    nlab[0] += 1
-    inst.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 {0 if left else 1} {{name=l{nlab[0]} sig_type=std_logic lab={net}}}")
-
-
-def wire(x1, y1, x2, y2, net):
-    if (x2, y2) < (x1, y1):
-        x1, y1, x2, y2 = x2, y2, x1, y1
-    wires.append(f"N {x1:g} {y1:g} {x2:g} {y2:g} {{lab={net}}}")
-
-
-def stub(px, py, ex, ey, net, left=False, label=True):
-    wire(px, py, ex, ey, net)
-    if label:
-        lab(ex, ey, net, left)
-
-
-def mos(kind, name, x, y, d, g, s, b, w, l, nf):
-    inst.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x:g} {y:g} 0 0 {{name={name}\nW={w}\nL={l}\nnf={nf}\nmult=1\n"
-                f"model={kind}_01v8\nspiceprefix=X\n}}")
-    top, bot = (d, s) if kind == "nfet" else (s, d)
-    stub(x - 20, y, x - 40, y, g, left=True)
-    stub(x + 20, y - 30, x + 20, y - 50, top)
-    stub(x + 20, y + 30, x + 20, y + 50, bot)
-    stub(x + 20, y, x + 120, y, b)
-
-
-def res(name, x, y, a, c, b, w, l, top=True, bot=True):
-    # flipped upside down: first pin (M) on top
-    inst.append(f"C {{sky130_fd_pr/res_xhigh_po.sym}} {x:g} {y:g} 2 1 {{name={name}\nW={w}\nL={l}\n"
-                f"model=res_xhigh_po\nspiceprefix=X\nmult=1}}")
-    stub(x, y - 30, x, y - 50, a, label=top)
-    stub(x, y + 30, x, y + 50, c, label=bot)
-    stub(x - 20, y, x - 40, y, b, left=True)
-
-
-def chain(names, x, y, nets, b, w, l, rows=9):
-    # a long chain folds into columns, which meet through the labels
-    for i, n in enumerate(names):
-        res(n, x + i // rows * 240, y + i % rows * 100, nets[i], nets[i + 1], b, w, l, top=(i % rows == 0))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from schematic import cap, chain, mos, pins, res, title, write  # noqa: E402
 
 
 def ladder(prefix, x, y, first, last, count, w, l, rows=9):
@@ -51,25 +10,27 @@ def ladder(prefix, x, y, first, last, count, w, l, rows=9):
     chain([f"{prefix}{i}" for i in range(1, count + 1)], x, y, [first] + taps + [last], "VSS", w, l, rows)
 
 
-def cap(name, x, y, a, c, w, l):
-    inst.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x:g} {y:g} 0 0 {{name={name} model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X}}")
-    stub(x, y - 30, x, y - 50, a)
-    stub(x, y + 30, x, y + 50, c)
-
-
 def bank(prefix, count, x, y, a, c, w, l, cols=10):
     for i in range(count):
         cap(f"{prefix}{i + 1}", x + i % cols * 200, y + i // cols * 200, a, c, w, l)
 
 
-def title(s, x, y):
-    texts.append(f"T {{{s}}} {x:g} {y:g} 0 0 0.6 0.6 {{}}")
+def amplifier(tag, x, minus, output, miller):
+    # the two shaper amplifiers: nfet pair, pfet mirror, pfet output stage, Miller capacitor and its resistor
+    drain, first, tail, zero = f"DA{tag}", f"O{tag}", f"T{tag}", f"Z{tag}"
+    mos("nfet", f"A{tag}P", x, 420, drain, minus, tail, "VSS", 200, 2, 16)
+    mos("nfet", f"A{tag}N", x + 280, 420, first, "VR", tail, "VSS", 200, 2, 16)
+    mos("pfet", f"A{tag}L", x, 60, drain, drain, "VDD", "VDD", 40, 1, 4)
+    mos("pfet", f"A{tag}M", x + 280, 60, first, drain, "VDD", "VDD", 40, 1, 4)
+    mos("pfet", f"A{tag}O", x + 560, 60, output, first, "VDD", "VDD", 120, 1, 8)
+    if miller == 1:
+        cap(f"CC{tag}", x + 840, 60, output, zero, 30, 30)
+    else:
+        bank(f"CC{tag}", miller, x + 840, 60, output, zero, 30, 30)
+    res(f"RZ{tag}", x + 840, 420, zero, first, "VSS", 2.85, 1.43)
 
 
-# ports, in the order of the subckt line
-title("pins", -760, -200)
-for i, (sym, n) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IN"), ("opin", "PRE"), ("opin", "OUT")]):
-    inst.append(f"C {{{sym}.sym}} -700 {i * 40 - 120:g} 0 0 {{name=p{i + 1} lab={n}}}")
+pins([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IN"), ("opin", "PRE"), ("opin", "OUT")])
 
 title("bias core", -260, -200)
 mos("nfet", "MN0", 60, 420, "NB", "NB", "VSS", "VSS", 20, 0.5, 4)
@@ -137,27 +98,13 @@ bank("CVR", 6, 9760, 60, "VR", "VSS", 30, 30)
 title("differentiator", 11000, -200)
 ladder("RS", 11100, 820, "V1", "X", 7, 5.73, 31.2)
 bank("CS", 4, 12100, 60, "V1", "X", 27, 27)
-mos("nfet", "A1P", 11060, 420, "DA1", "X", "T1", "VSS", 200, 2, 16)
-mos("nfet", "A1N", 11340, 420, "O1", "VR", "T1", "VSS", 200, 2, 16)
-mos("pfet", "A1L", 11060, 60, "DA1", "DA1", "VDD", "VDD", 40, 1, 4)
-mos("pfet", "A1M", 11340, 60, "O1", "DA1", "VDD", "VDD", 40, 1, 4)
-mos("pfet", "A1O", 11620, 60, "V1", "O1", "VDD", "VDD", 120, 1, 8)
-cap("CC1", 11900, 60, "V1", "Z1", 30, 30)
-res("RZ1", 11900, 420, "Z1", "O1", "VSS", 2.85, 1.43)
+amplifier("1", 11060, "X", "V1", 1)
 
 title("integrator", 12960, -200)
 res("RA1", 13060, 820, "V1", "Y2", "VSS", 5.73, 31.2)
 ladder("RI", 13300, 820, "OUT", "Y2", 4, 5.73, 31.2)
 ladder("RO", 13540, 820, "Y2", "VSS", 8, 5.73, 31.2)
 bank("CB", 5, 14700, 60, "OUT", "Y2", 30, 30)
-mos("nfet", "A2P", 13020, 420, "DA2", "Y2", "T2", "VSS", 200, 2, 16)
-mos("nfet", "A2N", 13300, 420, "O2", "VR", "T2", "VSS", 200, 2, 16)
-mos("pfet", "A2L", 13020, 60, "DA2", "DA2", "VDD", "VDD", 40, 1, 4)
-mos("pfet", "A2M", 13300, 60, "O2", "DA2", "VDD", "VDD", 40, 1, 4)
-mos("pfet", "A2O", 13580, 60, "OUT", "O2", "VDD", "VDD", 120, 1, 8)
-bank("CC2", 4, 13860, 60, "OUT", "Z2", 30, 30)
-res("RZ2", 13860, 420, "Z2", "O2", "VSS", 2.85, 1.43)
+amplifier("2", 13020, "Y2", "OUT", 4)
 
-out = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-out += texts + wires + inst
-open(sys.argv[1] if len(sys.argv) > 1 else "csa.sch", "w").write("\n".join(out) + "\n")
+write("csa.sch")

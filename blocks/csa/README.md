@@ -42,7 +42,7 @@ pfet_01v8 1:1 mirror of 40/1 um, a pfet_01v8 120/1 um output stage with its sink
 capacitor with a 1 kOhm res_xhigh_po in series. OTA1 runs at 39 uA of tail and 65 uA of output current, OTA2 at 52
 and 78 uA.
 
-The schematic is `csa.sch`, typed out by `draw_schematic.py`; `export.sh` writes the netlist, and `csa.spice` is
+The schematic is `csa.sch`, typed out by `draw_schematic.py`; `blocks/export.sh` writes the netlist, and `csa.spice` is
 the committed export, which signoff holds to a fresh one.
 
 ## Feedback and pole-zero cancellation
