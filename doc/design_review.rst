@@ -151,11 +151,11 @@ Findings
    * - N2, N4. Rf's body capacitance defeated a pole-zero network of fewer segments, and the differentiator's resistor was missing from the ENC budget.
      - high
      - The feedback is an nfet_01v8 0.42/20 um and the pole-zero network twenty equal devices at the same gate and source with twenty units of Cf, so the cancellation is a ratio of like devices in every region of the device. The ENC budget of ``blocks/csa/README.md`` lists RS with the differentiator.
-     - The pulse bench's undershoot was at most 0.12% where the schematic converged in the signoff run of issue 19, and the planted fault ``pz_removed`` removes the twenty devices; it stands in ``signoff/pending`` because the undershoot item also fails without it (no operating point at 4 corners). ``make csa-tempco`` runs ENC with every res_xhigh_po noisy: 357 e- at tt_27, 388 e- at ss_85, listed as ``open:miss:csa_enc_plain``.
+     - The pulse bench's undershoot was at most 0.12% where the schematic converged in the CI run of commit cda20e2, and the planted fault ``pz_removed`` removes the twenty devices; it stands in ``signoff/pending`` because the undershoot item also fails without it (no operating point at 4 corners). ``make csa-tempco`` runs ENC with every res_xhigh_po noisy: 357 e- at tt_27, 388 e- at ss_85, listed as ``open:miss:csa_enc_plain``.
    * - N5, F1. Three blocks would not fit the CI budget on 2 cores, and a resistive Rf made a 151 us transient take 170 to 200 s.
      - medium
      - The CSA's charges share one 72 us window a corner, the time step is held to 10 ns with the sources' corners as breakpoints, the rate run's first pulse is its reference, and the feedback is one MOS device. Each bench was timed at tt_27 before it ran over the corners (the table in ``blocks/csa/README.md``).
-     - Not met. The whole ``signoff run signoff/csa.toml`` of issue 19 took 56 core-minutes, about 4.7 times the 12 minutes on 2 cores a block may take, much of it in the transient operating points of the corners that do not converge.
+     - Not met. In the CI run of commit cda20e2 the benches of ``signoff run signoff/csa.toml`` took 3346 s of simulation and its planted fault 646 s, 67 core-minutes against the 12 minutes on 2 cores a block may take, much of it in the transient operating points of the corners that do not converge. The whole CI run took 1358 s on 8 cores.
 
 The sections below give the cases of the second review of the plan where they held for the plan. Each was checked by the shortest simulation that shows it, on the kit's models in ngspice 45.
 

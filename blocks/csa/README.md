@@ -127,8 +127,9 @@ nodes at tens of volts and current flowing into VDD. Every bench therefore inclu
 which accepts an operating point only with IN between 0.4 and 1.2 V, PRE 0.45 to 0.8 V above IN, OUT between 0.5 and
 1.7 V and a supply current between 0 and 2 mA, and otherwise tries a transient operating point of 5 ms. A bench with
 neither fails. `benches/nodeset.spice`, typed out by `benches/nodeset.py`, names every node of the cell at its
-tt_27 operating point with plain resistors. At ss_m40, ff_m40 and ss_m40_rchigh neither method finds the operating
-point yet, so those corners give no figures (see Open items).
+tt_27 operating point with plain resistors. Neither method finds the operating point yet at ss_m40, ss_27, ss_85
+and ss_m40_rchigh with signoff's library, or at ss_m40, ff_m40 and ff_m40_rchigh in the dc bench with the
+libs.tech/ngspice models, so those runs give no figures (see Open items).
 
 ## Benches
 
@@ -144,15 +145,15 @@ point yet, so those corners give no figures (see Open items).
 
 Charges are 2 ns triangles into IN. The maximum time step is 10 ns, a fiftieth of the peaking time, and the
 sources' corners are breakpoints. The times are single runs at tt_27 with one thread and the libs.tech/ngspice
-models on this machine. In the whole `signoff run signoff/csa.toml` on the tree of this commit (6 cores, 13.6 min)
-the benches took 2868 s of simulation in 192 runs (step 833 s in 65 runs, pulse 327 s, rate 393 s, dc about 30 s
-in 56 runs with the 30 mismatch samples), and the planted fault 537 s. The corners without an operating point spend
-most of that in their transient operating point.
+models on this machine. In the CI run of commit cda20e2 (fresh clone, 8 cores) the benches of
+`signoff run signoff/csa.toml` took 3346 s of simulation in 192 runs (step 951 s in 65 runs, enc 629 s, dc 537 s in
+56 runs with the 30 mismatch samples, rate 486 s, pulse 355 s, startup 268 s, overload 121 s), and the planted
+fault 646 s. The corners without an operating point spend much of that in their transient operating point.
 
 ## Results
 
-Every binding row of `signoff run signoff/csa.toml` on the schematic, with signoff's library, on the tree of this
-commit (the figures are read from the run's logs). No row is met at every corner, so every one stands in
+Every binding row of `signoff run signoff/csa.toml` on the schematic, with signoff's library, in the CI run of
+commit cda20e2 (the figures are read from the run's logs). No row is met at every corner, so every one stands in
 `signoff/pending` with its figure.
 
 | Row | Limit | Schematic | Where it is missed |
@@ -190,4 +191,5 @@ The schematic is a first configuration and does not yet meet its table.
 - Noise: the two shaper amplifiers give as much as the input device (see Noise).
 - Start-up: the 5 and 10 MOhm filters of the bias lines charge for about 100 us after VDD, so the supply current
   reaches 90% of its live value only after the 20 us window.
-- CI time: the whole run takes 56 core-minutes, far over the 12 minutes on 2 cores that a block may take.
+- CI time: the run's benches and fault took 67 core-minutes of simulation in the CI run of commit cda20e2, far
+  over the 12 minutes on 2 cores that a block may take.
