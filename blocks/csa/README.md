@@ -33,14 +33,14 @@ The block is held on its schematic here. Its layout, and every row after extract
 | Cf | one 17 x 17 um MIM unit (0.6 pF) from IN to PF | `ccf` |
 | Mf and its bias | nfet_01v8 0.42/20 um from IN to PF, gate VG; the same device as a diode from VG to IN, fed with about 0.07 nA by a pfet 0.42/20 um; 1.8 pF on VG | `cnleak`, `supull`, `cpird`, `cc30` |
 | pole-zero network | twenty nfet_01v8 0.42/20 um from X to PF on VG, and twenty 17 x 17 um MIM units from PF to X | `cmpz`, `ccpz` |
-| shaper reference VR | pfet_01v8 100/0.5 um diode at about 13 uA, filtered by 10 MOhm and 10.9 pF; about 55 mV above IN at every corner | `cmrd`, `crf18`, `cc30x6` |
+| shaper reference VR | pfet_01v8 100/0.5 um diode at about 13 uA, filtered by 10 MOhm and 10.9 pF; 45 mV above IN at tt_27, so X's drain side stays at or above IN's | `cmrd`, `crf18`, `cc30x6` |
 | differentiator | amplifier OTA1 from X to V1 with CS = 4 x 27 x 27 um of MIM (5.9 pF) and RS = 76 kOhm in seven segments | `cpair`, `cload`, `cout`, `cc30`, `crz`, `ccs`, `crs` |
 | integrator | amplifier OTA2 with RA = 10.9 kOhm from V1, RI = 43.6 kOhm and CB = 5 x 30 x 30 um of MIM (9.1 pF) from OUT, RO = 87 kOhm to VSS setting OUT's rest level | `cpair`, `cload`, `cout`, `cc30x4`, `crz`, `cra`, `cri`, `cro`, `cc30x5` |
 
 OTA1 and OTA2 are the same two-stage Miller amplifier: an nfet_01v8 pair of 200/2 um a side (common centroid), a
 pfet_01v8 1:1 mirror of 40/1 um, a pfet_01v8 120/1 um output stage with its sink from NBF, and a MIM Miller
-capacitor with a 1 kOhm res_xhigh_po in series. OTA1 runs at 39 uA of tail and 65 uA of output current, OTA2 at 52
-and 78 uA.
+capacitor with a 1 kOhm res_xhigh_po in series. At the core's nominal 13 uA a unit, OTA1 runs at about 39 uA of tail and 65 uA of output current, and
+OTA2 at about 52 and 78 uA.
 
 The schematic is `csa.sch`, typed out by `draw_schematic.py`; `blocks/export.sh` writes the netlist, and `csa.spice` is
 the committed export, which signoff holds to a fresh one.
@@ -57,14 +57,14 @@ units of the pole-zero capacitor both hang from PF. X therefore receives twenty 
 step, and the differentiator's RS CS sets the CR part of the shaping.
 
 Mf carries the detector leakage. With 1 nA its conductance is about (1 nA + 0.07 nA)/UT, some 24 MOhm at 27 C, and
-PF sits a few tens of millivolts below IN. A large charge drives Mf into strong inversion, so PRE recovers from
-150 fC in about 1 us instead of Rf Cf. VG is set by a copy of Mf as a diode from IN, so the feedback follows IN's
-level, which moves by 0.3 V over the corners.
+PF sits a few tens of millivolts below IN. A large charge drives Mf into strong inversion, so PRE recovers from a
+large charge faster than Rf Cf would let it. VG is set by a copy of Mf as a diode from IN, so the feedback follows IN's
+level, which moves over the corners (0.81 V at tt_27, 0.94 V at ff_85).
 
-PRE is set apart from IN by the follower's Vgs, so it rests at 1.38 V at tt_27 and 1.44 V at ff_85. The follower's
-Vgs rises at cold and slow corners as the input device's Vsg does, which keeps PRE's rest level within 0.1 V over
-the corners while IN moves by 0.3 V. Cf and the pole-zero network are driven from PF, so the twenty copies of Cf do
-not load PRE.
+PRE is set apart from IN by the follower's Vgs, so it rests at 1.38 V at tt_27 and 1.44 V at ff_85 (DC budget
+below), while IN moves by 0.12 V between the two. The follower's nfet Vgs moves against the input pfet's Vsg with
+process and temperature, which is why the spread of PRE is smaller than IN's. Cf and the pole-zero network are
+driven from PF, so the twenty copies of Cf do not load PRE.
 
 | Feedback form | Devices | Area of the cells |
 |---|---|---|
@@ -77,8 +77,8 @@ of it. The area row is a stretch row and waits for the layout.
 
 ## DC budget
 
-The dc, pulse and rate benches on the schematic with the libs.tech/ngspice models, run one at a time outside CI
-through `olaprimkit.tempco.prepare`. At ss_m40 the dc and pulse benches found no operating point (see Operating
+The dc, pulse and rate benches on the schematic (the netlist of commit cda20e2) with the libs.tech/ngspice
+models, run one at a time outside CI through `olaprimkit.tempco.prepare` on 2026-12-24. At ss_m40 the dc and pulse benches found no operating point (see Operating
 point), so only the rate bench gives figures there, and tt_27 is shown beside the two.
 
 | Quantity | ss_m40 | tt_27 | ff_85 |
@@ -99,8 +99,9 @@ about 0.75 V, so PRE keeps some 0.3 V of room at 150 fC.
 ENC is the shaper's output noise over the peak that one electron gives. ngspice gives the res_xhigh_po body no
 thermal noise, and no resistor sits on a port, so the `enc` bench reads the cell without its resistors' noise and adds
 only the detector leakage's 2qI, through the gain from IN to OUT. The own run with every res_xhigh_po a plain resistor
-(`make csa-tempco`) has all of it. The table is that run's split at tt_27 and 10 pF, each source in ENC, adding in
-quadrature.
+(`make csa-tempco`) has all of it and reads 357.2 e- at tt_27. The table is the split of a `.noise` run outside CI
+of the same netlist (cda20e2) at tt_27 and 10 pF, with every res_xhigh_po a plain resistor of 2000 Ohm a square and
+the leakage's 72 e- added, each source in ENC, adding in quadrature.
 
 | Source | ENC (e- rms) |
 |---|---|
@@ -145,7 +146,7 @@ libs.tech/ngspice models, so those runs give no figures (see Open items).
 
 Charges are 2 ns triangles into IN. The maximum time step is 10 ns, a fiftieth of the peaking time, and the
 sources' corners are breakpoints. The times are single runs at tt_27 with one thread and the libs.tech/ngspice
-models on this machine. In the CI run of commit cda20e2 (fresh clone, 8 cores) the benches of
+models on this machine, outside CI on 2026-12-24 with the netlist of cda20e2. In the CI run of commit cda20e2 (fresh clone, 8 cores) the benches of
 `signoff run signoff/csa.toml` took 3346 s of simulation in 192 runs (step 951 s in 65 runs, enc 629 s, dc 537 s in
 56 runs with the 30 mismatch samples, rate 486 s, pulse 355 s, startup 268 s, overload 121 s), and the planted
 fault 646 s. The corners without an operating point spend much of that in their transient operating point.
