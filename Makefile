@@ -227,18 +227,18 @@ build/cnu6.gds: $(CELL_SOURCES)
 
 # csa single devices
 build/cnleak.gds: $(CELL_SOURCES)
-	$(OLAPRIM) mos --dev nfet_01v8 --w 0.42 --l 20 --fingers 1 --dummies 0 -o $@
+	$(OLAPRIM) mos --dev nfet_01v8 --w 0.5 --l 20 --fingers 1 --dummies 0 -o $@
 
 build/cpird.gds: $(CELL_SOURCES)
-	$(OLAPRIM) mos --dev pfet_01v8 --w 1 --l 10 --fingers 80 --dummies 1 -o $@
+	$(OLAPRIM) mos --dev pfet_01v8 --w 0.42 --l 20 --fingers 100 --dummies 1 -o $@
 
 # cm1 and cmc are drawn with 20 um fingers, because 25 um ones put the row's middle beyond the ring's tap reach;
 # total W and L are as sized
 build/cm1.gds: $(CELL_SOURCES)
-	$(OLAPRIM) mos --dev pfet_01v8 --w 20 --l 0.5 --fingers 50 --dummies 1 -o $@
+	$(OLAPRIM) mos --dev pfet_01v8 --w 20 --l 0.55 --fingers 50 --dummies 1 -o $@
 
 build/cmc.gds: $(CELL_SOURCES)
-	$(OLAPRIM) mos --dev pfet_01v8 --w 20 --l 1 --fingers 100 --dummies 1 -o $@
+	$(OLAPRIM) mos --dev pfet_01v8 --w 20 --l 1 --fingers 50 --dummies 1 -o $@
 
 build/cmcb.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mos --dev pfet_01v8 --w 6 --l 1 --fingers 1 --dummies 0 -o $@
@@ -256,10 +256,10 @@ build/cmncb.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mos --dev nfet_01v8 --w 10 --l 1 --fingers 1 --dummies 0 -o $@
 
 build/cmfo.gds: $(CELL_SOURCES)
-	$(OLAPRIM) mos --dev nfet_01v8 --w 20 --l 0.5 --fingers 80 --dummies 1 -o $@
+	$(OLAPRIM) mos --dev nfet_01v8 --w 20 --l 0.15 --fingers 160 --dummies 1 -o $@
 
 build/cmpz.gds: $(CELL_SOURCES)
-	$(OLAPRIM) mos --dev nfet_01v8 --w 0.42 --l 20 --fingers 20 --dummies 1 -o $@
+	$(OLAPRIM) mos --dev nfet_01v8 --w 0.5 --l 20 --fingers 20 --dummies 1 -o $@
 
 build/cmrd.gds: $(CELL_SOURCES)
 	$(OLAPRIM) mos --dev pfet_01v8 --w 25 --l 0.5 --fingers 4 --dummies 1 -o $@
@@ -284,7 +284,7 @@ build/crnc.gds: $(CELL_SOURCES)
 	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --w 0.35 --l 10.5 -o $@
 
 build/crpre.gds: $(CELL_SOURCES)
-	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --w 5.73 --l 17 -o $@
+	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --w 5.73 --l 8.5 -o $@
 
 build/crz.gds: $(CELL_SOURCES)
 	$(OLAPRIM) resarray --dev res_xhigh_po --segments 1 --dummies 1 --w 2.85 --l 1.43 -o $@

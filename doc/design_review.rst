@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Every finding of the design reviews of the TIA and of the package is a row of the table below, with its severity, its fix and the test or run that covers it. Rows R1 to R10, S1 to S4 and P1 to P5 are the findings of the design review of the architecture. Rows U1 to U11 come from a later review that used the package as a new user would and ran a mutation draw over ``src/olaprimkit/`` with the test suite as the judge, rows U12 to U17 from the review of issue 18, and rows N1 to N5 and F1 from the third round of the design review, for the CSA. A finding whose part is not built yet keeps its row in ``signoff/pending`` until that issue lands.
+Every finding of the design reviews of the TIA and of the package is a row of the table below, with its severity, its fix and the test or run that covers it. Rows R1 to R10, S1 to S4 and P1 to P5 are the findings of the design review of the architecture. Rows U1 to U11 come from a later review that used the package as a new user would and ran a mutation draw over ``src/olaprimkit/`` with the test suite as the judge, rows U12 to U17 from the review of issue 18, rows N1 to N5 and F1 from the third round of the design review, for the CSA, and rows C1 to C8 from its fourth round, on the CSA's first schematic. A finding whose part is not built yet keeps its row in ``signoff/pending`` until that issue lands.
 
 Severity is judged from what the finding could let through. A wrong sign-off or a missed fault is high, and a wrong refusal, a crash on bad input or a gap in the documents is medium or low.
 
@@ -150,13 +150,36 @@ Findings
      - The dc bench prints ``pre_rest`` and ``in_rest``, the pulse and rate benches ``pre_min``; PRE kept 1.06 V at 150 fC and 1.2 V under 50 fC trains at 100 and 200 kHz in the libs.tech runs of issue 19. The dc bench found no operating point at ss_m40, which is listed in ``signoff/pending``.
    * - N2, N4. Rf's body capacitance defeated a pole-zero network of fewer segments, and the differentiator's resistor was missing from the ENC budget.
      - high
-     - The feedback is an nfet_01v8 0.42/20 um and the pole-zero network twenty equal devices at the same gate and source with twenty units of Cf, so the cancellation is a ratio of like devices in every region of the device. The ENC budget of ``blocks/csa/README.md`` lists RS with the differentiator.
-     - The pulse bench's undershoot was at most 0.12% where the schematic converged in the CI run of commit cda20e2, and the planted fault ``pz_removed`` removes the twenty devices; it stands in ``signoff/pending`` because the undershoot item also fails without it (no operating point at 4 corners). ``make csa-tempco`` runs ENC with every res_xhigh_po noisy: 357 e- at tt_27, 388 e- at ss_85, listed as ``open:miss:csa_enc_plain``.
+     - The feedback is an nfet_01v8 0.5/20 um and the pole-zero network twenty equal devices at the same gate and source with twenty units of Cf, so the cancellation is a ratio of like devices in every region of the device. The ENC budget of ``blocks/csa/README.md`` lists RS with the differentiator.
+     - The pulse bench's undershoot is at most 0.012% on the schematic at every corner (the run of Results in ``blocks/csa/README.md``), and the planted fault ``pz_removed`` removes the twenty devices and turns that met item into a fail. ``make csa-tempco`` runs ENC with every res_xhigh_po noisy, listed as ``open:miss:csa_enc_plain``.
    * - N5, F1. Three blocks would not fit the CI budget on 2 cores, and a resistive Rf made a 151 us transient take 170 to 200 s.
      - medium
      - The CSA's charges share one 72 us window a corner, the time step is held to 10 ns with the sources' corners as breakpoints, the rate run's first pulse is its reference, and the feedback is one MOS device. Each bench was timed at tt_27 before it ran over the corners (the table in ``blocks/csa/README.md``).
      - Not met. In the CI run of commit cda20e2 the benches of ``signoff run signoff/csa.toml`` took 3346 s of simulation and its planted fault 646 s, 67 core-minutes against the 12 minutes on 2 cores a block may take, much of it in the transient operating points of the corners that do not converge. The whole CI run took 1358 s on 8 cores.
-
+   * - C1. No operating point at the slow corners, because the kit's ss model of an nfet_01v8 0.42/20 um does not evaluate.
+     - high
+     - The feedback device, its diode copy, the bias sink and the twenty pole-zero copies are nfet_01v8 0.5/20 um, and their cells ``cnleak`` and ``cmpz`` follow. ``olaprimkit.sizes`` simulates every device size of every block netlist alone at each process and temperature of its limits, in signoff's combined library and in the libs.tech/ngspice one, at zero bias, gate and drain at half the supply, and gate on with the drain at the source, and names each size that does not evaluate.
+     - ``tests/cases/test_device_sizes.py`` runs every ``blocks/*/*.spice`` through it and holds that the nfet 0.42/20 um is refused at ss at -40, 27 and 85 C while 0.5/20 um passes. Every bench now finds its operating point at every corner (C2).
+   * - C2. The operating-point check passed when there was no operating point, its 5 ms transient retry could not succeed, and a fixed port window refused runs at 1.98 V.
+     - high
+     - A failed ``op`` leaves no values, and every window test is then false, so the bench prints its error line and quits. The 5 ms retry is gone. The window is a fraction of the supply. Newton now starts from a nodeset that leaves the preamplifier's loop, the feedback gate and the start-up timer free, since at -40 C their tt_27 values led it to false states with PRE below ground; a second try without gmin stepping follows a refused state, and ngspice's last resort is a 200 us transient from a dead circuit with the sources ramped, which the start-up path of C3 settles. The runs at 1.98 V are recorded in ``blocks/csa/README.md`` (Operating point).
+     - ``tests/cases/test_csa_benches.py``: a cell whose ``op`` fails ends with the error line in the dc and startup benches, a case just past each window edge fails, one just inside runs, and seven ports between the 1.8 V and 1.98 V edges are accepted at one supply only. All 13 corners and the 1.98 V runs gave figures in the run of Results in ``blocks/csa/README.md``.
+   * - C3. The preamplifier took milliseconds to start, and the start-up row could not see it.
+     - high
+     - A timer charged from the bias core holds BYP high for about 20 to 35 us after power-up. Meanwhile switches bypass the four bias filters, tie IN to PF, and hold the feedback gate VG at five sevenths of VDD, a little below its operating point, from a divider that draws current only then. The reference of the pole-zero copies' gate comes from a two-device stack of the same size as its 0.42/20 um reference fingers, so its current stays within 0.12 to 0.22 nA over the corners (it was 0.13 to 1.55 nA). The ``startup`` bench prints ``t_ready`` from a 150 us window.
+     - The ``ready`` row is met after the 1 us ramp at 12 corners (17.9 to 33.8 us) but not after the 1 ms ramp (150 us, the window): the timer runs out while VDD is still rising and the preamplifier then rails. At ss_m40_rchigh the 1 us ramp ends in a false state of the kit's resistor model. It stands in ``signoff/pending`` as ``csa:spec:ready/schematic``. ``tests/cases/test_csa_benches.py`` holds ``t_ready`` against a stand-in that settles with a known time constant and one that never settles.
+   * - C4, C5, C6. The preamplifier's gain was set at DC only and lost at the hot corners and in the shaper's band, PRE overshot 10% at 1 pF through the follower's pole, and INL and the rate shift at ff_85_rclow came from the same lost gain.
+     - high
+     - PRE is set 0.1 V lower at 85 C by a follower of L = 0.15 um, which gives the input cascode (now 1000/1 um) at least 2.2 times its Vdsat; the follower is 3200 um wide at twice the current, so PF's pole is 3 times the loop's crossover at 1 pF or more; M1 is 1000/0.55 um; PRE's compensation is one MIM unit with 5.73/8.5 um of res_xhigh_po. ``blocks/csa/study/preamp.py`` prints A at 1, 100 and 300 kHz, f_u, PF's pole, the loop's crossover and phase margin at 1 pF and each cascode's Vds - Vdsat at rest and at the 150 fC minimum at every corner. The configurations tried are tabled in ``blocks/csa/README.md``.
+     - ``tests/cases/test_csa_preamp_study.py`` holds the study's lines against a hand-solved stand-in. On the schematic, cdet_gain is -1.86% to +0.74%, pre_overshoot at most 4.42%, INL at most 0.71% and the rate shift at most 0.93% at every corner (the run of Results in ``blocks/csa/README.md``). The study's own figures and the targets it misses are in ``blocks/csa/README.md``.
+   * - C7. ENC integrated from 100 Hz left out 72 e-.
+     - high
+     - The enc bench integrates from 1 Hz, lowers the start a decade at a time while the lowest decade adds 1% or more, and fails if it has not stopped at 1 mHz; it prints the start and the lowest decade's share. ``blocks/csa/study/noise_budget.py`` splits ENC by source and names the sources after the differentiator. The shaper's noise was cut by taking VR from a resistor, 20/2 um mirrors in both amplifiers, a two-unit Miller capacitor in the first, and OUT taken from OTA2's output through 10.9 kOhm, which with the 2 pF load filters that amplifier's noise above the shaper's band.
+     - ``tests/cases/test_csa_benches.py`` holds the stand-in's ENC, a 1/f stand-in that makes the bench go lower, one that never converges, and the real circuit's lowest decade under 1% at tt_27; ``tests/cases/test_csa_noise_budget.py`` holds the split on a hand-solved stand-in. ENC is at most 331.9 e- on the schematic (ff_85_rclow); the plain-resistor run reads 365 to 374 e- at 85 C, listed as ``open:miss:csa_enc_plain``.
+   * - C8. The CSA's benches spent three blocks' share of CI.
+     - medium
+     - The failing runs of C1 and C2 are gone. The rate bench's two peaks are each the vertex of a parabola through the lowest sample and its neighbours, and its maximum step is 20 ns; ``pulse.sp`` uses the same interpolation.
+     - ``tests/cases/test_csa_benches.py`` holds the interpolated peak against a stand-in whose sampled minimum misses by more than the tolerance. At ff_85_rclow a 20 ns step reads 0.713% against 0.716% at 10 ns. The CSA's ``signoff run`` pinned to two cores took 722 s, the spec check 572 s and the fault 149 s (``blocks/csa/README.md``, Benches).
 The sections below give the cases of the second review of the plan where they held for the plan. Each was checked by the shortest simulation that shows it, on the kit's models in ngspice 45.
 
 Reference divider noise

@@ -20,18 +20,27 @@ BOLTZMANN, ELECTRON = 1.380649e-23, 1.602177e-19
 FIGURES = {
     "pulse": ["gain", "t_peak", "inl", "undershoot", "t_recover", "pre_min"],
     "rate": ["rate_shift"],
-    "enc": ["enc", "noise_out", "enc_leakage"],
+    "enc": ["enc", "noise_out", "enc_leakage", "enc_from", "enc_decade"],
     "step": ["pre_overshoot", "gain_dev"],
     "dc": ["idd", "vout", "pre_rest", "in_rest", "leak_shift"],
     "overload": ["t_overload"],
+    "startup": ["t_start", "t_ready"],
 }
 
-def run_bench(folder, bench, cell_text, **params):
+
+def run_bench(folder, bench, cell_text, vdd=None, edit=None, **params):
     corner = {**CORNER, "params": {**CORNER["params"], **params}}
+    if vdd is not None:
+        corner["vdd"] = vdd
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "cell.spice"
     cell.write_text(cell_text)
     deck = tempco.prepare(BENCHES / f"{bench}.sp", corner, cell, tempco.kit_models(), folder / "run", ROOT)
+    if edit:
+        text = deck.read_text()
+        edited = edit(text)
+        assert edited != text
+        deck.write_text(edited)
     return tempco.simulate(deck)
 
 
@@ -44,11 +53,16 @@ RRING, LRING, CRING = 1.2e3, 100e-6, 100e-12
 # OUT's peak in volts per coulomb into IN
 PEAK = SCALE / (C1 * math.e)
 
+SUPPLY = CORNER["vdd"]
+LAG_C = 1e-12
+FLICKER_R, FLICKER_C = 1e6, 50e-9
+
 # the divided front end holds IN with a finite gain, so a charge splits between cdet and the Miller capacitance
 AMPLIFIER_GAIN, CFEEDBACK, GFEEDBACK = 99.0, 1e-12, 1e-9
 
 
-def csa_cell(hold=HOLD, rest=REST, base=BASE, draw=DRAW, square=0.0, tail=0.0, tail_tau=20e-6, divided=False):
+def csa_cell(hold=HOLD, rest=REST, base=BASE, draw=DRAW, square=0.0, tail=0.0, tail_tau=20e-6, divided=False, tau=TAU,
+             marks=(), flicker=0.0, high_pass=True, lag=0.0, drift=0.0, unsolvable=False):
     if divided:
         front = f"""vsense IN X dc 0
 vreference REF VSS {hold}
@@ -58,24 +72,56 @@ gfeedback X O X O {GFEEDBACK:g}"""
     else:
         front = f"""vsense IN H dc 0
 vhold H VSS {hold}"""
+    supply = f"idraw VDD VSS {draw:g}"
     # the tail starts at tail times OUT's peak and pulls OUT the other way
     back, after = "", ""
     if tail:
-        back = f"""ftail VSS S vsense 1
+        back += f"""ftail VSS S vsense 1
 rtail S VSS {tail_tau / C1:g} noisy=0
 ctail S VSS {C1:g}
 """
-        after = f" + {tail * SCALE / math.e:.9g} * v(S)"
+        after += f" + {tail * SCALE / math.e:.9g} * v(S)"
+    # a copy of VDD through a first-order lag, which OUT follows and the supply current scales with
+    if lag:
+        supply = f"""ecopy Y VSS VDD VSS 1
+rlag Y W {lag / LAG_C:g} noisy=0
+clag W VSS {LAG_C:g}
+bdraw VDD VSS i = {draw:g} * v(W) / {SUPPLY}"""
+        after += " - (v(Y) - v(W))"
+    if drift:
+        after += f" + {drift:g} * time"
+    shaper = "r2 B L 1k noisy=0"
+    # a diode at zero bias has no shot noise, and with af=0 its flicker noise is kf/f whatever its current
+    if flicker:
+        coupling = f"""ehigh G VSS P VSS 1
+chigh G Q {FLICKER_C:g}
+rhigh Q VSS {FLICKER_R:g} noisy=0""" if high_pass else "ehigh Q VSS P VSS 1"
+        shaper = f"""vflicker D VSS 0
+dflicker D VSS flicker
+.model flicker d kf={flicker:g} af=0
+fflicker VSS P vflicker 1
+rflicker P VSS {FLICKER_R:g} noisy=0
+{coupling}
+einject BN B Q VSS 1
+r2 BN L 1k noisy=0"""
+    if marks:
+        points = " ".join(f"{t:.9g} 0 {t + 1e-9:.9g} 1 {t + 2e-9:.9g} 0" for t in marks)
+        back += f"""vmark K VSS pwl(0 0 {points})
+rmark K VSS 1k noisy=0
+"""
+    # 1 mA + 1 mA/V^2 * V^2 = 0 has no real root
+    if unsolvable:
+        back += "bstuck U VSS i = 1m + 1m * v(U) * v(U)\n"
     shaped = f"({SCALE} * v(L))"
     return f""".subckt csa VDD VSS IN PRE OUT
-idraw VDD VSS {draw:g}
+{supply}
 {front}
 fshape VSS A vsense 1
-r1 A VSS {R1:g}
+r1 A VSS {tau / C1:g}
 c1 A VSS {C1:g}
 ebuffer B VSS A VSS 1
-r2 B L 1k noisy=0
-c2 L VSS {TAU / 1e3:g}
+{shaper}
+c2 L VSS {tau / 1e3:g}
 fpre VSS F vsense 1
 rf F VSS {RF:g} noisy=0
 cf F VSS {CF:g}
@@ -95,10 +141,10 @@ def centroids(*pairs):
     return [(start + 1e-9, charge) for start, charge in pairs]
 
 
-def out_depth(t, charges, tail=0.0, tail_tau=20e-6):
+def out_depth(t, charges, tail=0.0, tail_tau=20e-6, tau=TAU):
     total = 0.0
     for centre, charge in charges:
-        x = (t - centre) / TAU
+        x = (t - centre) / tau
         if x > 0:
             total += charge * (x * math.exp(1 - x) - tail * math.exp(-(t - centre) / tail_tau))
     return PEAK * total
@@ -204,7 +250,7 @@ def test_pulse_figures_of_a_linear_cr_rc(tmp_path):
     print(f"deck {figures}\nhand {hand}, PRE's drop {pre_drop:.5f} V")
     # ngspice restarts with a first-order step at each corner of a triangle, which adds about 0.4% to every charge
     assert figures["gain"][0] == pytest.approx(hand["gain"], rel=0.01)
-    assert figures["t_peak"][0] == pytest.approx(hand["t_peak"], abs=5)
+    assert figures["t_peak"][0] == pytest.approx(hand["t_peak"], abs=0.5)
     assert figures["inl"][0] == pytest.approx(0, abs=0.01)
     assert figures["undershoot"] == [0.0]
     assert figures["t_recover"][0] == pytest.approx(hand["t_recover"], rel=0.005)
@@ -233,7 +279,7 @@ def test_pulse_figures_of_a_bipolar_tail(tmp_path):
     print(f"deck {figures}\nhand {hand}")
     assert hand["undershoot"] > 1
     assert figures["gain"][0] == pytest.approx(hand["gain"], rel=0.01)
-    assert figures["t_peak"][0] == pytest.approx(hand["t_peak"], abs=5)
+    assert figures["t_peak"][0] == pytest.approx(hand["t_peak"], abs=0.5)
     assert figures["undershoot"][0] == pytest.approx(hand["undershoot"], abs=0.05)
     assert figures["t_recover"][0] == pytest.approx(hand["t_recover"], rel=0.005)
 
@@ -255,6 +301,39 @@ def test_rate_shift_of_a_slow_tail(tmp_path):
     print(f"rate_shift linear {linear['rate_shift']}, tail {tailed['rate_shift']} hand {hand:.4f}")
     assert linear["rate_shift"][0] == pytest.approx(0, abs=0.01)
     assert tailed["rate_shift"][0] == pytest.approx(hand, rel=0.01)
+
+
+# after the 2 ns pulse of a mark, ngspice doubles its step up to the 20 ns maximum, which puts a sample 34.7 ns
+# after the start of the mark and every 20 ns from there
+GRID_OFFSET = 34.7e-9
+RATE_TAU = 200e-9
+
+
+def test_rate_shift_between_samples(tmp_path):
+    peaks = [5e-6 + 1e-9 + RATE_TAU + k * 9 * PERIOD for k in range(2)]
+    marks = (peaks[0] - 10e-9 - GRID_OFFSET, peaks[1] - GRID_OFFSET)
+    cell = csa_cell(tau=RATE_TAU, tail=SLOW_TAIL, tail_tau=SLOW_TAIL_TAU, marks=marks)
+    figures = run_bench(tmp_path, "rate", cell,
+                        edit=lambda text: text.replace("0 20n\n", "0 20n\nwrdata samples.txt v(out)\n", 1))
+
+    charges = centroids(*[(5e-6 + k * PERIOD, 50e-15) for k in range(10)])
+
+    def depth(t):
+        return out_depth(t, charges, SLOW_TAIL, SLOW_TAIL_TAU, RATE_TAU)
+
+    amplitudes = [highest(depth, peak - 1e-6, peak + 2e-6, step=1e-9)[1] for peak in peaks]
+    hand = 100 * (amplitudes[0] - amplitudes[1]) / amplitudes[0]
+
+    lines = (tmp_path / "run" / "samples.txt").read_text().splitlines()
+    samples = [[float(word) for word in line.split()] for line in lines]
+    base = [value for t, value in samples if 3e-6 <= t <= 5e-6]
+    base = sum(base) / len(base)
+    sampled = [base - min(value for t, value in samples if peak - 1e-6 <= t <= peak + 2e-6) for peak in peaks]
+    plain = 100 * (sampled[0] - sampled[1]) / sampled[0]
+    print(f"rate_shift {figures['rate_shift']}, sampled minimum {plain:.4f}, hand {hand:.4f}")
+    # the first peak falls midway between two samples and the tenth on one
+    assert abs(plain - hand) > 0.05
+    assert figures["rate_shift"][0] == pytest.approx(hand, abs=0.02)
 
 
 def overload_hand(tail=0.0, tail_tau=20e-6):
@@ -286,21 +365,82 @@ def test_overload_recovery(tmp_path, tail):
 
 
 # enc.sp
+FLICKER_KF = 4e-21
+
+
+def enc_hand(start, flicker=0.0, high_pass=True):
+    """ENC from start to 1 GHz, and the share of it in percent that the lowest decade adds."""
+    # R1's noise current enters node A one to one with the current into IN, so it is already referred to IN
+    white = 4 * BOLTZMANN * KELVIN / R1 + 2 * ELECTRON * ILEAK
+    pole = 1 / (2 * math.pi * TAU)
+    corner = 1 / (2 * math.pi * FLICKER_R * FLICKER_C)
+    power = (SCALE * FLICKER_R) ** 2 * flicker
+
+    def white_part(f):
+        u = f / pole
+        return (SCALE * R1) ** 2 * white * pole / 2 * (u / (1 + u * u) + math.atan(u))
+
+    def flicker_part(f):
+        if high_pass:
+            ratio = (corner ** 2 + f * f) / (pole ** 2 + f * f)
+            return power * pole ** 2 / (pole ** 2 - corner ** 2) / 2 * math.log(ratio)
+        return power / 2 * math.log(f * f / (pole ** 2 + f * f))
+
+    def band(a, b):
+        return white_part(b) - white_part(a) + flicker_part(b) - flicker_part(a)
+
+    total = band(start, 1e9)
+    share = 100 * (1 - math.sqrt(1 - band(start, 10 * start) / total))
+    return math.sqrt(total) / (PEAK * ELECTRON), share
+
+
 def test_enc_of_a_resistor_and_the_leakage(tmp_path):
     figures = run_bench(tmp_path, "enc", csa_cell())
 
-    # R1's noise current enters node A one to one with the current into IN, so it is already referred to IN
     thermal, shot = 4 * BOLTZMANN * KELVIN / R1, 2 * ELECTRON * ILEAK
 
     def enc(density):
         return math.sqrt(math.e ** 2 / 8 * density * TAU) / ELECTRON
 
     noise_out = SCALE * R1 * math.sqrt((thermal + shot) / (8 * TAU)) * 1e6
+    _, share = enc_hand(1)
     print(f"deck {figures}; enc {enc(thermal + shot):.2f}, of the leakage {enc(shot):.2f}, "
-          f"of R1 alone {enc(thermal):.2f}, noise_out {noise_out:.3f}")
+          f"of R1 alone {enc(thermal):.2f}, noise_out {noise_out:.3f}, lowest decade {share:.5f}%")
     assert figures["enc"][0] == pytest.approx(enc(thermal + shot), rel=0.01)
     assert figures["enc_leakage"][0] == pytest.approx(enc(shot), rel=0.01)
     assert figures["noise_out"][0] == pytest.approx(noise_out, rel=0.01)
+    assert figures["enc_from"] == [1.0]
+    assert figures["enc_decade"][0] == pytest.approx(share, rel=0.02)
+
+
+def test_enc_starts_below_a_flicker_corner(tmp_path):
+    figures = run_bench(tmp_path, "enc", csa_cell(flicker=FLICKER_KF))
+
+    hands = {start: enc_hand(start, FLICKER_KF) for start in (1, 0.1)}
+    print(f"deck {figures}; hand {hands}")
+    assert hands[1][1] > 1 > hands[0.1][1]
+    assert figures["enc_from"] == [0.1]
+    assert figures["enc"][0] == pytest.approx(hands[0.1][0], rel=0.01)
+    assert figures["enc_decade"][0] == pytest.approx(hands[0.1][1], rel=0.02)
+
+
+def test_enc_without_a_flicker_corner_fails(tmp_path):
+    share = enc_hand(1e-3, FLICKER_KF, high_pass=False)[1]
+    assert share > 1
+    with pytest.raises(tempco.RunError, match="exited with 1"):
+        run_bench(tmp_path, "enc", csa_cell(flicker=FLICKER_KF, high_pass=False))
+    output = (tmp_path / "run" / "run.txt").read_text()
+    assert "error: the lowest decade still adds 1% or more of ENC from 1 mHz" in output
+    assert "enc = " not in output
+
+
+def test_enc_lowest_decade_of_the_circuit(tmp_path):
+    netlist = tempco.generic_resistors((ROOT / "blocks" / "csa" / "csa.spice").read_text())
+    figures = run_bench(tmp_path, "enc", netlist)
+
+    print(f"deck {figures}")
+    assert len(figures["enc_decade"]) == 1
+    assert 0 <= figures["enc_decade"][0] < 1
 
 
 # step.sp
@@ -347,6 +487,41 @@ def test_dc_figures(tmp_path):
         assert figures[name][0] == pytest.approx(value, rel=1e-4)
 
 
+# startup.sp
+LAG = 20e-6
+RAMPS = [1e-6, 1e-3]
+WINDOW = 150
+
+
+def startup_hand(ramp, lag=LAG):
+    """t_start and t_ready in us after a linear ramp of ramp seconds, for a first-order lag of the supply."""
+    behind = SUPPLY / ramp * lag * (1 - math.exp(-ramp / lag))
+
+    def after(level):
+        return max(0.0, lag * math.log(behind / level)) * 1e6
+
+    return after(0.1 * SUPPLY), after(5e-3)
+
+
+def test_startup_of_a_lagging_supply(tmp_path):
+    figures = run_bench(tmp_path, "startup", csa_cell(lag=LAG))
+
+    hand = [startup_hand(ramp) for ramp in RAMPS]
+    print(f"deck {figures}, hand {hand}")
+    assert hand[0][1] > 100
+    assert figures["t_start"] == pytest.approx([start for start, _ in hand], rel=1e-3)
+    assert figures["t_ready"] == pytest.approx([ready for _, ready in hand], rel=1e-3)
+
+
+def test_startup_that_never_settles(tmp_path):
+    # OUT drifts by 1 mV/us from time 0, so it is far outside the band at the end of either window
+    figures = run_bench(tmp_path, "startup", csa_cell(lag=LAG, drift=1e3))
+
+    print(f"deck {figures}")
+    assert figures["t_start"] == pytest.approx([startup_hand(ramp)[0] for ramp in RAMPS], rel=1e-3)
+    assert figures["t_ready"] == [WINDOW, WINDOW]
+
+
 # failures
 @pytest.mark.parametrize("bench", FIGURES)
 def test_garbled_output_fails(bench):
@@ -366,7 +541,7 @@ def test_missing_print_line_fails(tmp_path, bench):
     assert stripped != text
     (benches / f"{bench}.sp").write_text(stripped + "\n")
     cell = tmp_path / "cell.spice"
-    cell.write_text(csa_cell())
+    cell.write_text(csa_cell(lag=LAG) if bench == "startup" else csa_cell())
 
     rows, results = tempco.run(cell, LIMITS, benches, [bench], tmp_path / "out", corners=["tt_27"], root=ROOT)
 
@@ -385,6 +560,7 @@ VIOLATIONS = [
     ("step", "out_low", {"base": 0.4}),
     ("dc", "idd_high", {"draw": 2.5e-3}),
     ("overload", "idd_reversed", {"draw": -0.1e-3}),
+    ("startup", "out_low", {"base": 0.4, "lag": LAG}),
 ]
 
 
@@ -394,3 +570,80 @@ def test_operating_point_out_of_range_fails(tmp_path, bench, violation):
     with pytest.raises(tempco.RunError, match="exited with 1"):
         run_bench(tmp_path, bench, csa_cell(**violation))
     assert "no operating point with the ports in range" in (tmp_path / "run" / "run.txt").read_text()
+
+
+# the port window at 1.8 V: IN 0.36 to 1.26 V, PRE - IN 0.27 to 0.81 V, OUT 0.45 to 1.71 V, 0 to 2 mA
+def port_cell(v_in=0.8, pre_in=0.6, out=1.3, idd=0.5e-3, **options):
+    return csa_cell(hold=v_in, rest=v_in + pre_in, base=out, draw=idd, **options)
+
+
+# with no leakage PRE and OUT rest at the cell's own levels in both of the dc bench's operating points
+def run_dc(folder, cell, vdd=None):
+    return run_bench(folder, "dc", cell, vdd=vdd, ileak="0")
+
+
+PAST_EDGES = [
+    ("in_low", {"v_in": 0.358}, None),
+    ("in_high", {"v_in": 1.262}, None),
+    ("pre_in_low", {"pre_in": 0.268}, None),
+    ("pre_in_high", {"pre_in": 0.812}, None),
+    ("out_low", {"out": 0.448}, None),
+    ("out_high", {"out": 1.712}, None),
+    ("idd_low", {"idd": -2e-6}, None),
+    ("idd_high", {"idd": 2.002e-3}, None),
+    ("out_high_at_1.98", {"out": 1.883}, 1.98),
+]
+
+
+@pytest.mark.parametrize("ports, vdd", [(ports, vdd) for _, ports, vdd in PAST_EDGES],
+                         ids=[name for name, _, _ in PAST_EDGES])
+def test_just_past_the_port_window_fails(tmp_path, ports, vdd):
+    with pytest.raises(tempco.RunError, match="exited with 1"):
+        run_dc(tmp_path, port_cell(**ports), vdd)
+    assert "no operating point with the ports in range" in (tmp_path / "run" / "run.txt").read_text()
+
+
+@pytest.mark.parametrize("ports", [{"v_in": 0.362, "pre_in": 0.272, "out": 0.452, "idd": 2e-6},
+                                   {"v_in": 1.258, "pre_in": 0.808, "out": 1.708, "idd": 1.998e-3}],
+                         ids=["low", "high"])
+def test_just_inside_the_port_window_runs(tmp_path, ports):
+    figures = run_dc(tmp_path, port_cell(**ports))
+
+    assert figures["in_rest"][0] == pytest.approx(ports["v_in"], abs=1e-6)
+    assert figures["pre_rest"][0] - figures["in_rest"][0] == pytest.approx(ports["pre_in"], abs=1e-6)
+    assert figures["vout"][0] == pytest.approx(ports["out"] * 1e3, abs=1e-3)
+    assert figures["idd"][0] == pytest.approx(ports["idd"] * 1e3, abs=1e-6)
+
+
+# each port between the window's edges at 1.8 and at 1.98 V (IN 0.396 to 1.386 V, PRE - IN 0.297 to 0.891 V,
+# OUT 0.495 to 1.881 V, 0 to 2.2 mA), so exactly one of the two supplies accepts it
+BETWEEN = [
+    ("in_high", {"v_in": 1.3}, 1.98),
+    ("pre_in_high", {"pre_in": 0.85}, 1.98),
+    ("out_high", {"out": 1.8}, 1.98),
+    ("idd_high", {"idd": 2.1e-3}, 1.98),
+    ("in_low", {"v_in": 0.38}, 1.8),
+    ("pre_in_low", {"pre_in": 0.285}, 1.8),
+    ("out_low", {"out": 0.47}, 1.8),
+]
+
+
+@pytest.mark.parametrize("ports, accepted", [(ports, vdd) for _, ports, vdd in BETWEEN],
+                         ids=[name for name, _, _ in BETWEEN])
+def test_port_window_follows_vdd(tmp_path, ports, accepted):
+    refused = 1.8 if accepted == 1.98 else 1.98
+    figures = run_dc(tmp_path / "accepted", port_cell(**ports), accepted)
+    with pytest.raises(tempco.RunError, match="exited with 1"):
+        run_dc(tmp_path / "refused", port_cell(**ports), refused)
+
+    assert figures["idd"][0] == pytest.approx(ports.get("idd", 0.5e-3) * 1e3, abs=1e-6)
+    assert "no operating point with the ports in range" in (tmp_path / "refused" / "run" / "run.txt").read_text()
+
+
+@pytest.mark.parametrize("bench", ["dc", "startup"])
+def test_failed_operating_point_fails(tmp_path, bench):
+    with pytest.raises(tempco.RunError, match="exited with 1"):
+        run_bench(tmp_path, bench, port_cell(lag=LAG, unsolvable=True))
+    output = (tmp_path / "run" / "run.txt").read_text()
+    assert "op simulation(s) aborted" in output
+    assert "no operating point with the ports in range" in output

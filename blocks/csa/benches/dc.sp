@@ -8,6 +8,7 @@ ileak 0 in {ileak}
 vleak leak 0 {ileak}
 rleak leak 0 1
 
+
 .include $ROOT/blocks/csa/benches/nodeset.spice
 
 .control

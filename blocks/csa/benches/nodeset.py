@@ -16,6 +16,10 @@ from olaprimkit import tempco
 
 RESISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\s+W=(\S+)\s+L=(\S+)", re.I)
 NODE = re.compile(r"^(in|pre|out|xdut\.\w+) = (\S+)$")
+# the preamplifier's loop and the feedback gate move by a tenth of a volt and more between the corners, and held
+# at their tt_27 values they lead Newton into false states at -40 C; the start-up timer is digital. these are
+# left to the simulator
+FREE = {"in", "pre", "xdut.d1", "xdut.pf", "xdut.vg", "xdut.mpi", "xdut.ird", "xdut.rdy", "xdut.byp", "xdut.bypn"}
 SHEET = 2000.0
 
 
@@ -60,7 +64,7 @@ print all
     for line in done.stdout.splitlines():
         match = NODE.match(line.strip())
         # nodes inside the kit's own subcircuits are left to the simulator
-        if match and match.group(1).count(".") <= 1:
+        if match and match.group(1).count(".") <= 1 and match.group(1) not in FREE:
             nodes.append((match.group(1), float(match.group(2))))
     if not any(name == "out" for name, _ in nodes):
         raise SystemExit("nodeset: no operating point was printed")

@@ -9,6 +9,7 @@ iq 0 in pwl(0 0 2u 0 2.001u 10u 2.002u 0 10u 0 10.001u 1m 10.002u 0)
 * 10 fC probes every 5 us from 15 us
 iprobe 0 in pulse(0 10u 15u 1n 1n 1p 5u)
 
+
 .include $ROOT/blocks/csa/benches/nodeset.spice
 
 .control

@@ -8,6 +8,7 @@ ileak 0 in {ileak}
 iq 0 in pwl(0 0 2u 0 2.001u 1u 2.002u 0 12u 0 12.001u 10u 12.002u 0 22u 0 22.001u 50u 22.002u 0
 + 32u 0 32.001u 100u 32.002u 0 42u 0 42.001u 150u 42.002u 0)
 
+
 .include $ROOT/blocks/csa/benches/nodeset.spice
 
 .control
@@ -17,24 +18,44 @@ set num_threads=1
 * the step is held to a fiftieth of the 500 ns peaking time; the source's corners are breakpoints
 tran 2n 72u 0 10n
 
-* OUT falls for charge into IN; each amplitude is taken from the baseline of the microsecond before it
-meas tran base1 avg v(out) from=1u to=2u
-meas tran low1 min v(out) from=2u to=5u
-meas tran base10 avg v(out) from=11u to=12u
-meas tran low10 min v(out) from=12u to=15u
-meas tran when10 min_at v(out) from=12u to=15u
-meas tran base50 avg v(out) from=21u to=22u
-meas tran low50 min v(out) from=22u to=25u
-meas tran base100 avg v(out) from=31u to=32u
-meas tran low100 min v(out) from=32u to=35u
-meas tran base150 avg v(out) from=41u to=42u
-meas tran low150 min v(out) from=42u to=45u
-meas tran when150 min_at v(out) from=42u to=45u
-let amp1 = base1 - low1
-let amp10 = base10 - low10
-let amp50 = base50 - low50
-let amp100 = base100 - low100
-let amp150 = base150 - low150
+* OUT falls for charge into IN; each amplitude is taken from the baseline of the microsecond before it, and
+* each peak is the vertex of the parabola through the lowest sample and its two neighbours
+let lows = vector(5)
+let whens = vector(5)
+let bases = vector(5)
+let peak = 0
+while peak < 5
+  let opening = 2u + 10u * peak
+  let before = opening - 1u
+  meas tran base avg v(out) from=$&before to=$&opening
+  let bases[peak] = base
+  let inside = (time ge opening) & (time le opening + 3u)
+  let masked = v(out) + 1e3 * (1 - inside)
+  let k = vecmax((masked eq vecmin(masked)) * vector(length(time)))
+  let t0 = time[k - 1]
+  let t1 = time[k]
+  let y0 = v(out)[k - 1]
+  let y1 = v(out)[k]
+  let slope0 = (y1 - y0) / (t1 - t0)
+  let slope1 = (v(out)[k + 1] - y1) / (time[k + 1] - t1)
+  let curve = (slope1 - slope0) / (time[k + 1] - t0)
+  let lows[peak] = y1
+  let whens[peak] = t1
+  if curve > 0
+    let vertex = (t0 + t1) / 2 - slope0 / (2 * curve)
+    let lows[peak] = y0 + slope0 * (vertex - t0) + curve * (vertex - t0) * (vertex - t1)
+    let whens[peak] = vertex
+  end
+  let peak = peak + 1
+end
+let amp1 = bases[0] - lows[0]
+let amp10 = bases[1] - lows[1]
+let amp50 = bases[2] - lows[2]
+let amp100 = bases[3] - lows[3]
+let amp150 = bases[4] - lows[4]
+let base150 = bases[4]
+let when10 = whens[1]
+let when150 = whens[4]
 
 let gain = amp10 / 10 * 1000
 let t_peak = (when10 - 12u) * 1e9

@@ -1,38 +1,44 @@
-csa startup: time from the end of a VDD ramp until the supply current reaches 90% of its live value
+csa startup: time from the end of a VDD ramp until the supply current reaches 90% of its live value and OUT settles
 xdut vdd 0 in pre out csa
 vvdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 cdet in 0 {cdet}
 cl out 0 {cl}
-ileak 0 in {ileak}
+* the leakage comes up with VDD. at VDD = 0 only gmin holds IN, and 1 nA puts it near 500 V at tt_m40
+ileak 0 in dc {ileak} pwl(0 0 {ramp} {ileak})
 .param ramp=1u
+
 
 .include $ROOT/blocks/csa/benches/nodeset.spice
 
 .control
 set num_threads=1
-* the operating point takes the source's dc value, so it shows the live current
+* the operating point takes the source's dc value, so it shows the live current and OUT's resting level
 .include $ROOT/blocks/csa/benches/operating_point.spice
 let live = -i(vvdd)
+let rest = v(out)
+set live = "$&live"
+set rest = "$&rest"
 let idd_live = live * 1000
 print idd_live
 
-* each ramp starts from a dead circuit (uic, every node at 0 V) and is followed by a 20 us window;
-* a circuit that never reaches the threshold prints the window length. the time step is coarse but at
-* most 0.2 us, so that the window after the 1 ms ramp is resolved too
+* each ramp starts from the circuit's solution at VDD = 0 and is followed by a 150 us window, longer than the
+* 100 us that t_ready is held to. a circuit that never gets there prints the window length
 foreach ramp 1u 1m
   alterparam ramp = $ramp
   reset
   let ramp_end = $ramp
-  let window_end = ramp_end + 20u
-  let coarse = ramp_end / 50
-  tran $&coarse $&window_end 0 0.2u uic
+  let window_end = ramp_end + 150u
+  * a step of at most 1 us keeps OUT within 0.7 mV of a 0.2 us run over the window at ff_85, at a third of the time
+  tran 10n $&window_end 0 1u
+
   let ramp_end = $ramp
-  let window_end = ramp_end + 20u
-  let short = -i(vvdd) - 0.9 * op1.live
-  let near_end = window_end - 0.5u
-  meas tran short_end find short at=$&near_end
-  if short_end < 0
-    let t_start = 20
+  let short = -i(vvdd) - 0.9 * $live
+  let away = abs(v(out) - $rest) - 5m
+  let last = length(time) - 1
+
+  * supply current
+  if short[last] < 0
+    let t_start = 150
   else
     meas tran reached when short=0 cross=last
     let t_start = (reached - ramp_end) * 1e6
@@ -40,7 +46,18 @@ foreach ramp 1u 1m
       let t_start = 0
     end
   end
-  print t_start
+
+  * OUT within 5 mV of its operating point
+  if away[last] > 0
+    let t_ready = 150
+  else
+    meas tran settled when away=0 cross=last
+    let t_ready = (settled - ramp_end) * 1e6
+    if t_ready < 0
+      let t_ready = 0
+    end
+  end
+  print t_start t_ready
 end
 .endc
 .end

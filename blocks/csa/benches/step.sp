@@ -6,6 +6,7 @@ cl out 0 {cl}
 ileak 0 in {ileak}
 iq 0 in pwl(0 0 2u 0 2.001u 10u 2.002u 0)
 
+
 .include $ROOT/blocks/csa/benches/nodeset.spice
 
 .control
