@@ -166,7 +166,7 @@ Findings
      - ``tests/cases/test_csa_benches.py``: a cell whose ``op`` fails ends with the error line in the dc and startup benches, a case just past each window edge fails, one just inside runs, and seven ports between the 1.8 V and 1.98 V edges are accepted at one supply only. All 13 corners and the 1.98 V runs gave figures in the run of Results in ``blocks/csa/README.md``.
    * - C3. The preamplifier took milliseconds to start, and the start-up row could not see it.
      - high
-     - A timer charged from the bias core holds BYP high for about 20 to 35 us after power-up. Meanwhile switches bypass the four bias filters, tie IN to PF, and hold the feedback gate VG at five sevenths of VDD, a little below its operating point, from a divider that draws current only then. The reference of the pole-zero copies' gate comes from a two-device stack of the same size as its 0.42/20 um reference fingers, so its current stays within 0.12 to 0.22 nA over the corners (it was 0.13 to 1.55 nA). The ``startup`` bench prints ``t_ready`` from a 150 us window.
+     - A timer charged from the bias core holds BYP high for about 20 to 35 us after power-up. Meanwhile switches bypass the four bias filters, tie IN to PF, and hold the feedback gate VG at five sevenths of VDD, within 4 mV of its operating point at -40 C and up to 120 mV below it at 85 C, from a divider that draws current only then. The reference of the pole-zero copies' gate comes from a two-device stack of the same size as its 0.42/20 um reference fingers, so its current stays within 0.12 to 0.22 nA over the corners (it was 0.13 to 1.55 nA). The ``startup`` bench prints ``t_ready`` from a 150 us window.
      - The ``ready`` row is met after the 1 us ramp at 12 corners (17.9 to 33.8 us) but not after the 1 ms ramp (150 us, the window): the timer runs out while VDD is still rising and the preamplifier then rails. At ss_m40_rchigh the 1 us ramp ends in a false state of the kit's resistor model. It stands in ``signoff/pending`` as ``csa:spec:ready/schematic``. ``tests/cases/test_csa_benches.py`` holds ``t_ready`` against a stand-in that settles with a known time constant and one that never settles.
    * - C4, C5, C6. The preamplifier's gain was set at DC only and lost at the hot corners and in the shaper's band, PRE overshot 10% at 1 pF through the follower's pole, and INL and the rate shift at ff_85_rclow came from the same lost gain.
      - high

@@ -124,10 +124,10 @@ corner (Results): cdet_gain, pre_overshoot, INL and the rate shift.
 At power-up RDY is low, so BYP is high until the timer's pfet, a copy of the core's PB, has charged the four MIM
 units of RDY past the first inverter; that takes 15 to 35 us after the core is running. While BYP is high the four
 bias filters (NBF, VCP, NSK, VR) are shorted to their sources, IN is tied to PF so that the preamplifier settles as a
-follower, and VG is held at 5/7 of VDD, 10 to 120 mV below its operating point at every corner. When BYP falls, VG
-creeps up through its diode at its own rate, which moves PRE but not OUT, because the pole-zero copies carry twenty
-times Mf's current whatever VG is, up to a constant of twice the diode's current. VG's capacitor goes to VDD, so VG
-follows a slow supply ramp.
+follower, and VG is held at 5/7 of VDD (1.286 V), within 4 mV of its operating point at -40 C and up to 120 mV
+below it at 85 C. When BYP falls, VG creeps up through its diode at its own rate, which moves PRE but not OUT,
+because the pole-zero copies carry twenty times Mf's current whatever VG is, up to a constant of twice the diode's
+current. VG's capacitor goes to VDD, so VG follows a slow supply ramp.
 
 | Ramp | t_start | t_ready | Limit of t_ready |
 |---|---|---|---|
@@ -136,8 +136,8 @@ follows a slow supply ramp.
 
 After a 1 ms ramp the timer has run out while VDD is still rising: the core starts near 1 V, the filters and the reset
 of IN are released about 100 us before the end of the ramp, and IN then lags VDD - Vsg because Mf, a few nanoamperes
-at most, must charge Cdet. PRE rails, and OUT is still 0.2 V from its operating point at the end of the 150 us window
-(tt_27). A release that waits for the end of the ramp needs a detector of a rising supply; a differentiating
+at most, must charge Cdet. PRE rails, and OUT has not reached its operating point by the end of the 150 us window at
+any corner. A release that waits for the end of the ramp needs a detector of a rising supply; a differentiating
 capacitor from VDD recovers in about the swing it must discharge over the ramp rate, some 80 us for 1.8 V/ms, which
 leaves no margin. At ss_m40_rchigh the 1 us ramp ends in a false state of the kit's res_xhigh_po model (Results). The
 row stands in `signoff/pending`.
@@ -153,13 +153,17 @@ at their tt_27 values they led Newton at tt_m40 to a state with PRE at -2.7 V, a
 the kit's resistor model print overflow errors, which void the run. After a refused state the include tries once
 more without gmin stepping, and ngspice's last resort, a transient from a dead circuit, runs for 200 us with the
 sources ramped in 1 us so that the start-up path settles the block; ngspice's own 10 us left the bias filters half
-charged, and the transient that followed started away from rest.
+charged, and the transient that followed started away from rest. The include also sets vntol to 10 nV: at the default
+1 uV the operating point left the feedback gate, a node of hundreds of megohms, off by enough that OUT drifted by
+several millivolts in the first microseconds of the transients, which read +2.18% for cdet_gain at ss_27 and 20 pF
+in a run of this netlist against -1.10% with it.
 
 The first schematic (1443fb1) with its benches, run again at 1.98 V on 2026-12-25, gave no figure at 6 of 13
 corners. At ss_m40, ss_27 and ss_m40_rchigh the 0.42/20 um devices did not evaluate and the transient retry failed
-(C1). At tt_85, ff_85 and ff_85_rclow its fixed window refused real operating points: OUT rested at 1.698 to 1.722 V
-against the fixed 1.7 V, with IN at 1.09 to 1.11 V and PRE 0.55 V above it. With the window a fraction of VDD (OUT up
-to 1.88 V at 1.98 V), every corner of this schematic gives its figures at 1.98 V (the run of Results):
+(design review, case C1). At tt_85, ff_85 and ff_85_rclow its fixed window refused real operating points: OUT rested
+at 1.698 to 1.722 V against the fixed 1.7 V, with IN at 1.09 to 1.11 V and PRE 0.55 V above it. With the window a
+fraction of VDD (OUT up to 1.88 V at 1.98 V), every corner of this schematic gives its figures at 1.98 V (the run of
+Results):
 
 | Corner | Supply current | OUT | PRE | IN | Leakage shift |
 |---|---|---|---|---|---|
