@@ -28,7 +28,7 @@ foreach ramp 1u 1m
   reset
   let ramp_end = $ramp
   let window_end = ramp_end + 150u
-  * a step of at most 1 us keeps OUT within 0.7 mV of a 0.2 us run over the window at ff_85, at a third of the time
+  * at most 1 us a step, which keeps the 1 ms ramp's run short
   tran 10n $&window_end 0 1u
 
   let ramp_end = $ramp

@@ -238,8 +238,9 @@ units, and RF filters OTA2's output.
 
 The split is held to the enc bench run on the same plain-resistor netlist, which reads the same totals (336.5 and
 364.1 e-). With the kit's resistors, which make no body noise, signoff's run reads 301 and 326 e- there and at most
-331.9 e- (Results); the plain-resistor run of `make csa-tempco` reads 335.9 to 338.9 e- at 27 C and 365.1 to 374.2 e-
-at 85 C, over 350 e- and listed as `open:miss:csa_enc_plain`.
+331.9 e- (Results); the plain-resistor run of `make csa-tempco`, made by hand on the committed netlist on
+2026-12-25, reads 335.9 to 338.9 e- at 27 C and 365.1 to 374.2 e- at 85 C, over 350 e- and listed as
+`open:miss:csa_enc_plain`.
 
 ## Benches
 
@@ -302,24 +303,27 @@ The stretch rows: the passive corners' gain 4.81 to 6.06 mV/fC (6.06 at ff_85_rc
 shift at 200 kHz 1.14 to 1.25%, the overload recovery 10 us, OUT's baseline sigma 4.0 mV over 30 samples at tt_27,
 and the supply current at 1.98 V at most 0.995 mA (ff_85_rclow).
 
-The own runs of `make csa-tempco` on the same netlist, with the libs.tech/ngspice models, meet the charge gain
-(at most 5.406 mV/fC), peaking time (at most 568 ns, ss_m40), INL (0.73%), undershoot and recovery, but read
-1.029 mA of supply at ff_85_rclow, where the resistors' temperature coefficient raises the bias current, and found no
-operating point in the window for the dc bench's second point at ss_m40 (`open:miss:csa_tempco`).
+The own runs of `make csa-tempco` on the same netlist, made by hand on 2026-12-25 with the libs.tech/ngspice models,
+meet the charge gain (at most 5.406 mV/fC), peaking time (at most 568 ns, ss_m40), INL (0.73%), undershoot and
+recovery, but read 1.029 mA of supply at ff_85_rclow, where the resistors' temperature coefficient raises the bias
+current, and found no operating point in the window for the dc bench's second point at ss_m40
+(`open:miss:csa_tempco`).
 
 ## Configurations tried
 
 Each configuration was run with `signoff sim` of the benches on its netlist, outside CI on 2026-12-25, at every
 corner where the last column says 13 and at the corners named otherwise. ENC is the enc bench's figure (signoff's
-library, the leakage's 2qI but no resistor body noise), from 100 Hz in the first row and from 1 Hz after it.
+library, the leakage's 2qI but no resistor body noise), from 100 Hz in the first row and from 1 Hz after it. The
+operating-point include and the nodeset changed between rows (the last row, the run of Results, uses the committed
+ones), so rows are not from identical benches.
 Worst figures, with the corner:
 
 | Configuration | cdet_gain | pre_overshoot | INL | rate_shift | ENC | Supply | Corners |
 |---|---|---|---|---|---|---|---|
 | first schematic, feedback devices at W 0.5 um | -6.47% (ff_85_rclow, 20 pF) | 11.3% (ss_m40_rchigh, 1 pF) | 1.43% (ff_85_rclow) | not run | not run | 0.865 mA | 13 (dc, pulse, step) |
-| M1 700/0.7 um, follower doubled | not valid: OUT drifted by 8 mV after the operating point | | 1.64% | | | 0.952 mA | 6 |
-| M1 1000/0.55, cascode 1000/1, follower 3200/0.15 at 13 units, start-up path, quieter shaper with 4 MIM units on OUT and six Miller units in OTA2 | -3.01% (ss_85_rclow) | 6.0% (tt_m40) | 5.57% (ss_m40): OUT's sink slews | 1.06% (ss_85_rclow) | 337 e- | 0.952 mA | 13 |
-| as above without the OUT capacitors, four Miller units | -3.13% (ss_85_rclow) | 0.13% | 0.58% | 1.05% (ss_85_rclow) | 348.7 e- (ss_85_rclow) | 1.00 mA | 13 |
+| M1 700/0.7 um, follower doubled | not valid: OUT drifted by 8 mV after the operating point | | 1.64% | | | 0.952 mA (operating point alone, ff_85_rclow) | 6 |
+| M1 1000/0.55, cascode 1000/1, follower 3200/0.15 at 13 units, start-up path, quieter shaper with 4 MIM units on OUT and six Miller units in OTA2 | -3.01% (ss_85_rclow) | 6.0% (tt_m40, whose transient started away from rest) | 5.57% (ss_m40): OUT's sink slews | 1.06% (ss_85_rclow) | 337 e- | not measured (dc failed at ff_m40) | 13 |
+| as above without the OUT capacitors, four Miller units | -3.13% (ss_85_rclow) | 0.13% | 0.58% | 1.05% (ss_85_rclow) | 348.7 e- (ss_85_rclow) | not measured (dc failed at ff_m40) | 13 |
 | PRE compensation one unit, 5.73/8.5 um, RA 5.73/33.5 um | -1.94% (ss_85_rclow) | 3.2% (ff_m40) | 0.41% | 0.98% (ss_85_rclow) | 359.7 e- (ss_85_rclow) | 1.002 mA (ff_85_rclow) | 13 |
 | as above without PRE compensation | -1.30% | 11.7% (ff_m40_rchigh) | 0.77% | 0.89% | not run | | 6 |
 | as above, compensation kept, follower sink 10 units, RA 31.2 um, M1 current up 20% | -1.88% | 4.56% | not run | not run | 349 e- (ss_85_rclow) | 1.03 mA | 5 |
