@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-Every finding of the design reviews of the TIA and of the package is a row of the table below, with its severity, its fix and the test or run that covers it. Rows R1 to R10, S1 to S4 and P1 to P5 are the findings of the design review of the architecture. Rows U1 to U11 come from a later review that used the package as a new user would and ran a mutation draw over ``src/olaprimkit/`` with the test suite as the judge, rows U12 to U17 from the review of issue 18, rows N1 to N5 and F1 from the third round of the design review, for the CSA, and rows C1 to C8 from its fourth round, on the CSA's first schematic. A finding whose part is not built yet keeps its row in ``signoff/pending`` until that issue lands.
+Every finding of the design reviews of the TIA and of the package is a row of the table below, with its severity, its fix and the test or run that covers it. Rows R1 to R10, S1 to S4 and P1 to P5 are the findings of the design review of the architecture. Rows U1 to U11 come from a later review that used the package as a new user would and ran a mutation draw over ``src/olaprimkit/`` with the test suite as the judge, rows U12 to U17 from the review of issue 18, rows N1 to N5 and F1 from the third round of the design review, for the CSA, rows C1 to C8 from its fourth round, on the CSA's first schematic, and row T1 from issue 36. A finding whose part is not built yet keeps its row in ``signoff/pending`` until that issue lands.
 
 Severity is judged from what the finding could let through. A wrong sign-off or a missed fault is high, and a wrong refusal, a crash on bad input or a gap in the documents is medium or low.
 
@@ -180,6 +180,11 @@ Findings
      - medium
      - The failing runs of C1 and C2 are gone. The rate bench's two peaks are each the vertex of a parabola through the lowest sample and its neighbours, and its maximum step is 20 ns; ``pulse.sp`` uses the same interpolation.
      - ``tests/cases/test_csa_benches.py`` holds the interpolated peak against a stand-in whose sampled minimum misses by more than the tolerance. At ff_85_rclow a 20 ns step reads 0.713% against 0.716% at 10 ns. The CSA's ``signoff run`` pinned to two cores took 722 s, the spec check 572 s and the fault 149 s (``blocks/csa/README.md``, Benches).
+   * - T1. The TIA's documents left out that it does not start cold at 1.62 V, and res_xhigh_po's tempco and noise.
+     - medium
+     - README, operating-range record and datasheet say both, with the own runs' worst figures.
+     - No test: the change is to documents only.
+
 The sections below give the cases of the second review of the plan where they held for the plan. Each was checked by the shortest simulation that shows it, on the kit's models in ngspice 45.
 
 Reference divider noise

@@ -627,7 +627,10 @@ SUPPLY_METHOD = (
     "The loop is probed as in the loop bench, and gain_drop is the 1 kHz loop gain at zero input less that at "
     "{full:g} V over the 100 kHz transimpedance drawn out of IN. The supply current is read at zero and 20 uA. Y "
     "and the headroom of one device of the second-stage load (`{load}` of the extracted netlist) are read at the "
-    "{full:g} V point.")
+    "{full:g} V point. The 1.62 and 1.98 V points are the supplies of the stretch rows gain_drop_supply and "
+    "supply_current_high, not the specification's supply range, which is 1.8 V. Every point starts from the "
+    "benches' nodeset, which finds the live state. At -40 C the block does not start from a supply ramp to 1.62 V, "
+    "so the 1.62 V points at -40 C are operating points that a supply ramp does not reach.")
 
 
 def record_text(head, steps, transfers, supplies, names, limits, span, load):

@@ -6,7 +6,7 @@ The TIA follows the current-to-voltage converter of Danilov and Polonnikov, "Str
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD | supply | 1.8 V |
+| VDD | supply | 1.8 V. At -40 C the block does not start from a supply ramp to 1.62 V, nor from a slow ramp to 1.71 V at ss. |
 | VSS | supply | ground and substrate |
 | IN | input | sensor current, with C0 from IN to VSS |
 | OUT | output | source follower output |
@@ -36,7 +36,7 @@ The reference source takes its gate from PB through an RC filter of about 0.3 MO
 
 The signal bias line PB2 is a separate pfet diode fed by the core's nfet mirror. On one line with the core, the 0.4 V step on Y coupled through the second-stage load's gate-drain capacitance into the reference source, and a scratch run of an earlier version with one line settled in about 500 ns at C0 = 20 pF and ss_85. The input pair's n-well is tied to TAIL, which removes its body effect from the supply path. With the well on VDD the PSRR row read 30.2 dB at sf_m40_rchigh in a signoff run on that schematic, and with the well on TAIL it reads 41.1 dB at ss_85_rclow in signoff's run on the schematic of commit 8299186.
 
-A self-biased core also has a state with no current. While the core is dead, the long pfet pulls SU high and the start-up nfet pulls PB down and NB up. Once the core is live, its sense output pulls SU to VSS and turns the start-up device off. The planted fault `startup_removed` (`tests/cases/faults/startup_removed.patch`, entered in `signoff/tia.toml`) removes the start-up device and must fail the startup row.
+A self-biased core also has a state with no current. While the core is dead, the long pfet pulls SU high and the start-up nfet pulls PB down and NB up. Once the core is live, its sense output pulls SU to VSS and turns the start-up device off. When cold at a low supply, the start-up nfet, once on, holds PB and NB together and the core stays dead, so start-up is held at 1.8 V only. The planted fault `startup_removed` (`tests/cases/faults/startup_removed.patch`, entered in `signoff/tia.toml`) removes the start-up device and must fail the startup row.
 
 A1's second stage and Miller capacitor are sized for the local loop that A1 forms with Cfb (see Local loop and headroom). The first-stage load is 12/1.5 um a side, against 8/1 um on the first schematic, because its 1/f noise dominates A1's share at 1 MHz. Its two devices give 0.60 and 0.58 pA/rtHz at tt_27, against 0.86 and 0.83 pA/rtHz on the first schematic (per-device contributions of `.noise` at 1 MHz, rerun once with the combined library on the schematic of commit 8299186), at the price of about 4 deg of local phase margin at C0 = 2 pF in a scratch comparison at tt_27.
 
@@ -195,7 +195,7 @@ Within the C0 range the longest settling is 217.0 ns (ss_m40_rchigh at 1 pF) and
 
 The 1% point falls where OUT reaches 0.96 to 1.06 V at every corner, so the linear input range is what is left of OUT's swing above V_Q over R2. It is least at ss_m40_rchigh, where R2 is 24.7 kOhm, and 41.2 uA at tt_27, against the full-scale 20 uA. A current pushed into IN drives OUT towards VSS and stays within 1% of the line until OUT is within about 15 mV of VSS (7.0 uA at sf_m40_rchigh).
 
-The study also runs the two VDD rows of the specification at every corner. At 1.98 V, `gain_drop` is at most 1.45 dB (ss_85_rclow) and the supply current at most 1.370 mA (ff_85_rclow), against 1.5 mA. At 1.62 V, `gain_drop` exceeds 6 dB at 8 of the 14 corners, most at ss_85 (19.62 dB) and ss_85_rclow (17.98 dB), and least at ss_m40 (6.83 dB). The cause is headroom at the top of A1. The row's full scale of 0.5 V over the transimpedance puts Y at 1.39 to 1.47 V at 1.62 V (1.40 to 1.51 V at 1.8 V), which leaves the second-stage load at the edge of saturation or in triode. Its Vds less Vdsat at full scale is -16 to 53 mV at the corners that miss and 63 mV or more at those that meet. The hot corners miss most, because Y sits higher there, following V_Q, and the load carries more current, since the bias rises with absolute temperature. Signoff's whole run of commit 6bb3ef6, with its combined library, printed 21.83 dB at ss_85_rclow and 9 of 28 values over 6 dB, among them ff_27 at 1.62 V (7.59 dB), which reads 5.53 dB in this run. Its supply current at 1.98 V was 1.2695 mA at ff_85_rclow, 0.10 mA below this run's for the reason given under Own runs.
+The study also runs the supplies of the stretch rows `gain_drop_supply` and `supply_current_high`, 1.62 and 1.98 V, at every corner. These are stretch rows, not the specification's supply range, which is 1.8 V. Each point starts from the benches' nodeset, which finds the live state, as signoff's `gain_drop_supply` row does too. At -40 C the block does not start from a supply ramp to 1.62 V (Ports), so the 1.62 V figures at -40 C are operating points that a supply ramp does not reach. At 1.98 V, `gain_drop` is at most 1.45 dB (ss_85_rclow) and the supply current at most 1.370 mA (ff_85_rclow), against 1.5 mA. At 1.62 V, `gain_drop` exceeds 6 dB at 8 of the 14 corners, most at ss_85 (19.62 dB) and ss_85_rclow (17.98 dB), and least at ss_m40 (6.83 dB). The cause is headroom at the top of A1. The row's full scale of 0.5 V over the transimpedance puts Y at 1.39 to 1.47 V at 1.62 V (1.40 to 1.51 V at 1.8 V), which leaves the second-stage load at the edge of saturation or in triode. Its Vds less Vdsat at full scale is -16 to 53 mV at the corners that miss and 63 mV or more at those that meet. The hot corners miss most, because Y sits higher there, following V_Q, and the load carries more current, since the bias rises with absolute temperature. Signoff's whole run of commit 6bb3ef6, with its combined library, printed 21.83 dB at ss_85_rclow and 9 of 28 values over 6 dB, among them ff_27 at 1.62 V (7.59 dB), which reads 5.53 dB in this run. Its supply current at 1.98 V was 1.2695 mA at ff_85_rclow, 0.10 mA below this run's for the reason given under Own runs.
 
 ## Views
 
@@ -253,4 +253,4 @@ The model is linear. It has no output swing, slew or start-up, no dependence on 
 
 ### Datasheet
 
-`python -m olaprimkit.datasheet write` (`make datasheet`) fills `blocks/tia/datasheet.md` from a whole signoff run: every row of `signoff/tia.toml` with its condition, limit, worst figure and corner as signoff's `spec/table.md` prints them, the stretch rows apart, the area of the layout and the run's commit and date. It refuses a run whose inputs (benches, netlists, GDS) differ from the working tree, so the commit named is the run's. The plots rerun signoff's own decks of the run (`spec/ac` and `spec/tran`) with a `wrdata` added, at tt_27 and at the worst corners of the transimpedance, bandwidth and settling rows, and the layout picture is drawn by KLayout with the kit's layer colours. `python -m olaprimkit.datasheet compare` (`make datasheet-check`) holds each worst figure of the committed datasheet within 1% of a fresh run's, and its corner to the fresh one, or to a corner whose figure is within 0.1% of the fresh worst; it exits 1 on a difference and 2 on a missing or garbled input. `tests/cases/test_datasheet.py` runs both on a stand-in run whose plots are checked against hand values. The template's Operating range section is copied as it stands, with the run of `study/operating_range.py` that it names, and the compare reads only the row tables.
+`python -m olaprimkit.datasheet write` (`make datasheet`) fills `blocks/tia/datasheet.md` from a whole signoff run: every row of `signoff/tia.toml` with its condition, limit, worst figure and corner as signoff's `spec/table.md` prints them, the stretch rows apart, the area of the layout and the run's commit and date. It refuses a run whose inputs (benches, netlists, GDS) differ from the working tree, so the commit named is the run's. The plots rerun signoff's own decks of the run (`spec/ac` and `spec/tran`) with a `wrdata` added, at tt_27 and at the worst corners of the transimpedance, bandwidth and settling rows, and the layout picture is drawn by KLayout with the kit's layer colours. `python -m olaprimkit.datasheet compare` (`make datasheet-check`) holds each worst figure of the committed datasheet within 1% of a fresh run's, and its corner to the fresh one, or to a corner whose figure is within 0.1% of the fresh worst; it exits 1 on a difference and 2 on a missing or garbled input. `tests/cases/test_datasheet.py` runs both on a stand-in run whose plots are checked against hand values. The template's Operating range section and its paragraph on what signoff's model library leaves out are copied as they stand, with the own runs that they name, and the compare reads only the row tables.
