@@ -3,7 +3,7 @@
 
 The TIA is the current-to-voltage converter of Danilov and Polonnikov, "Structural Methods for Increasing the Speed of Operational Amplifiers", in its form with a local feedback capacitor. The amplifier A1 has Cfb from its output to IN, a source follower drives OUT, and R2 (about 19.35 kOhm) closes the loop from FB to IN. The sensor current is drawn out of IN, so OUT rises from its quiescent voltage by the input current times R2. The block is drawn in SKY130 and is specified with C0 = 10 pF on IN, CL = 2 pF on OUT and VDD = 1.8 V, for a full-scale step of 20 uA drawn out of IN.
 
-The figures are from the signoff run in `build/signoff/tia`, whose inputs are those of commit 86486ae. Its report was written on 2026-12-25 11:34 UTC by signoff 1.6c, with the verdict PASS.
+The figures are from the signoff run in `build/signoff/tia`, whose inputs are those of commit abc5d57. Its report was written on 2026-12-25 11:34 UTC by signoff 1.6c, with the verdict PASS.
 
 ## Ports
 
@@ -19,7 +19,7 @@ The figures are from the signoff run in `build/signoff/tia`, whose inputs are th
 
 The rows are simulated on the netlist extracted from the layout, at the thirteen corners of the specification (tt, ss and ff at -40, 27 and 85 C, and ss and ff with the high resistor and capacitor sheets at -40 C and the low sheets at 85 C) and at sf_m40_rchigh. The transimpedance row is held at the nine corners with typical passives, and a stretch row prints it at the passive corners. The corner name gives the process and temperature (m40 is -40 C), and rchigh or rclow the passive sheets. Worst is the figure nearest to or furthest past the limit, and Corner is where it occurs. A corner followed by c0 or vdd is that corner with C0 or VDD changed, as the condition states.
 
-Signoff's model library drops the temperature coefficient and the thermal noise of res_xhigh_po, the device of R2 and of the bias, reference and filter resistors. The project's own runs with both in place meet the limit of every row that they run, but give larger worst figures: input noise 2.02 pA/rtHz at ff_85_rclow (the plain-resistor run of `make tia-tempco` on the extracted netlist of commit 334d664), settling 172.0 ns at ss_m40_rchigh (the libs.tech/ngspice run of `make tia-tempco` on the same netlist), settling over C0 209.9 ns at ff_m40_rchigh with C0 = 2 pF and `gain_drop` 4.81 dB at ss_85_rclow (the run of `blocks/tia/study/operating_range.py` named under Operating range, which ran C0 = 2 and 5 pF at four corners and 20 pF at all fourteen).
+Signoff's model library drops the temperature coefficient and the thermal noise of res_xhigh_po, the device of R2 and of the bias, reference and filter resistors. The project's own runs with both in place meet the limit of every binding row that they run, but give larger worst figures: input noise 2.02 pA/rtHz at ff_85_rclow (the plain-resistor run of `make tia-tempco` on the extracted netlist of commit 334d664), settling 172.0 ns at ss_m40_rchigh (the libs.tech/ngspice run of `make tia-tempco` on the same netlist), settling over C0 209.9 ns at ff_m40_rchigh with C0 = 2 pF and `gain_drop` 4.81 dB at ss_85_rclow (the run of `blocks/tia/study/operating_range.py` named under Operating range, which ran C0 = 2 and 5 pF at four corners and 20 pF at all fourteen).
 
 | Row | Condition | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|---|
